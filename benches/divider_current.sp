@@ -1,0 +1,41 @@
+divider current, ratio and settling
+
+* Drive supplies and controls
+vdd vdd 0 {vdd}
+vsel sel 0 0
+vpad padsource 0 0.735
+rpad padsource pad 50
+
+* Step rail by 20 mV at 5 ns
+vrail railsource 0 pwl(0 1.26 5n 1.26 5.03n 1.24)
+rrail railsource rail 10
+
+* Load divider with mux and comparators
+xdiv rail div 0 divider
+xmux div pad sel out vdd 0 input_mux
+* Estimated load of eight comparator inputs and wiring
+cload out 0 0.3p
+
+.control
+set num_threads=1
+save v(rail) v(div) v(out) i(vrail)
+tran 5p 60n 0 20p
+
+* Measure current and ratio before the step
+meas tran railamps find i(vrail) at=4.9n
+meas tran railpin find v(rail) at=4.9n
+meas tran divstart find v(div) at=4.9n
+let rail_current = -railamps*1e6
+let ratio_error = (divstart - railpin*2/3)*1e3
+echo "rail_current_ua = $&rail_current"
+echo "div_ratio_error_mv = $&ratio_error"
+
+* Measure the time constant at DIV
+meas tran divend find v(div) at=59n
+let level = divstart + 0.632*(divend - divstart)
+meas tran divcross when v(div)=$&level fall=1 from=5n
+let div_tau = (divcross - 5.015n)*1e9
+echo "div_tau_ns = $&div_tau"
+.endc
+
+.end

@@ -1,0 +1,5 @@
+"""Droop monitor measurements."""
+
+
+class MeasureError(Exception):
+    """An input that cannot give a trustworthy figure."""

@@ -1,0 +1,9 @@
+"""Test set-up."""
+
+import sys
+from pathlib import Path
+
+# import the project's packages when pytest is started from anywhere
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
