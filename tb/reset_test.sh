@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-build="$root/build/logic"
+build="${SIGNOFF_DIR:-$root/build/logic}"
 mkdir -p "$build"
 
 # Check the tools

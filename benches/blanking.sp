@@ -1,0 +1,39 @@
+Late bias and short test-mode pulses with the logic in co-simulation
+
+* IBIAS ramps up over 1 us after reset, then 2 ns TEST_EN pulses land at eight clock phases.
+* The rail stays at 1.26 V, where THERM7 has the least margin, and no strobe may appear.
+.param ramp_start=100n
+.param ramp=1u
+.param first_pulse=2400n
+.param spacing=200.5n
+.param stop={first_pulse + 8 * spacing}
+
+vrail rail_src 0 1.26
+vpad pad_src 0 0.6
+ibias vdda ibias pwl(0 0 {ramp_start} 0 {ramp_start + ramp} {ibias})
+vtest test_a 0 pwl(0 0
++ {first_pulse} 0 {first_pulse + 50p} {vdd} {first_pulse + 2n} {vdd} {first_pulse + 2.05n} 0
++ {first_pulse + spacing} 0 {first_pulse + spacing + 50p} {vdd} {first_pulse + spacing + 2n} {vdd} {first_pulse + spacing + 2.05n} 0
++ {first_pulse + 2 * spacing} 0 {first_pulse + 2 * spacing + 50p} {vdd} {first_pulse + 2 * spacing + 2n} {vdd} {first_pulse + 2 * spacing + 2.05n} 0
++ {first_pulse + 3 * spacing} 0 {first_pulse + 3 * spacing + 50p} {vdd} {first_pulse + 3 * spacing + 2n} {vdd} {first_pulse + 3 * spacing + 2.05n} 0
++ {first_pulse + 4 * spacing} 0 {first_pulse + 4 * spacing + 50p} {vdd} {first_pulse + 4 * spacing + 2n} {vdd} {first_pulse + 4 * spacing + 2.05n} 0
++ {first_pulse + 5 * spacing} 0 {first_pulse + 5 * spacing + 50p} {vdd} {first_pulse + 5 * spacing + 2n} {vdd} {first_pulse + 5 * spacing + 2.05n} 0
++ {first_pulse + 6 * spacing} 0 {first_pulse + 6 * spacing + 50p} {vdd} {first_pulse + 6 * spacing + 2n} {vdd} {first_pulse + 6 * spacing + 2.05n} 0
++ {first_pulse + 7 * spacing} 0 {first_pulse + 7 * spacing + 50p} {vdd} {first_pulse + 7 * spacing + 2n} {vdd} {first_pulse + 7 * spacing + 2.05n} 0)
+vaddr0 addr_a0 0 0
+vaddr1 addr_a1 0 0
+vaddr2 addr_a2 0 0
+vaddr3 addr_a3 0 0
+.include benches/frontend_logic.inc
+
+* time at which the logic first sees the bias
+.meas tran bias_ok_time when v(bias_ok)={vdd/2} rise=1
+.meas tran first_select_time when v(mux_sel)={vdd/2} rise=1 from={first_pulse}
+
+.tran 10p {stop} 0 200p
+.control
+run
+eprvcd clk rst_n bias_okd line7 line6 line5 line4 line3 line2 line1 line0 strobe code2 code1 code0 direction overflow mux_seld test_en > logic.vcd
+quit
+.endc
+.end
