@@ -6,7 +6,7 @@ vreft reft_src 0 {vref_top}
 rreft reft_src tap7 5
 vrefb refb_src 0 {vref_bottom}
 rrefb refb_src tap0 5
-ibias vdda ibias {ibias}
+ibias vdda nbias {ibias}
 
 * step source through 50 ohm
 .include benches/dispersion_stimulus.inc
@@ -14,7 +14,7 @@ rstim stim cmp_in 50
 
 xladder tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 ladder
 xarray cmp_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 ibias bias_ok vdda 0 comparator_array
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 nbias bias_ok vdda 0 comparator_array
 .include circuits/comparator_array.sp
 
 * TDC inputs on every line
@@ -35,14 +35,14 @@ cline5 therm5 0 30f
 cline6 therm6 0 30f
 cline7 therm7 0 30f
 
-.save v(cmp_in) v(tap0) v(tap3) v(tap7) v(therm0) v(therm3) v(therm7) v(ibias)
+.save v(cmp_in) v(tap0) v(tap3) v(tap7) v(therm0) v(therm3) v(therm7) v(nbias)
 .tran 10p {dispersion_stop} 0 50p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata waves.txt v(cmp_in) v(tap0) v(tap3) v(tap7) v(therm0) v(therm3) v(therm7) v(ibias)
+wrdata waves.txt v(cmp_in) v(tap0) v(tap3) v(tap7) v(therm0) v(therm3) v(therm7) v(nbias)
 quit
 .endc
 .end
