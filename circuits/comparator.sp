@@ -20,8 +20,11 @@ xm10 v nbias vssa vssa sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68
 xm11 v v vdda vdda sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xm12 x v d vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* second stage, same finger and current density as the mirror so its trip tracks node d
-xm6 y x vdda vdda sg13_lv_pmos w=4u l=0.32u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* second stage, 0.575 of the mirror's width in fingers of its length
+* The 1 um sinks carry 10 to 20 % more current at y = 0.55 V, the inverter's threshold, than the tail
+* at its 0.22 to 0.37 V (barrier lowering in weak inversion), so a 0.5 ratio tripped 1.1 to 2.9 mV low.
+* At 0.575 a DC sweep puts the trip within 1.3 mV at TAP0, TAP3 and TAP7 at all four corners.
+xm6 y x vdda vdda sg13_lv_pmos w=4.6u l=0.32u ng=2 as=1.56p ad=0.874p ps=10.6u pd=5.36u
 xm7 y nbias vssa vssa sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 
 * output inverter, sized for the TDC input and 30 fF of line

@@ -23,8 +23,8 @@ All figures are from schematic netlists.
      - high
      - The block's output device runs from the mirror node ``d``, so it carries nothing at the trip.
      - ``trip`` bench at four corners (row ``trip_shift``); 20 mV falling step at TAP0 in ``dispersion`` at
-       ss_hot; ``droop`` at every corner.
-     - Open. See `Results`_.
+       ss_hot; ``droop`` at every corner; block current at the trip in ``headroom`` (row ``block_current``).
+     - Met. See `Results`_.
    * - R2
      - The block speeds one edge and opposes the other, so the uncompensated edge alone exceeds the
        dispersion limit.
@@ -45,8 +45,7 @@ All figures are from schematic netlists.
      - high
      - 250 ohm segments, references through 5 ohm in every bench, MIM on each inner tap.
      - ``dispersion`` saves TAP3 (row ``tap_kick``); ``ladder_kick`` unit bench.
-     - Open. The integral equals the kick charge times the tap resistance, so decoupling cannot reach
-       0.3 mV ns.
+     - Open. The decoupling only spreads the kicked charge over time, so the kick itself must shrink.
    * - R5
      - A population-count encoder that steps once a clock loses both strobes of a threshold when the rail
        turns back within the lag.
@@ -101,7 +100,7 @@ All figures are from schematic netlists.
      - References fed through 5 ohm in every bench, and a row on the absolute rail threshold error of all
        eight levels at every corner.
      - ``thresholds`` bench (row ``threshold_error``).
-     - Open. See `Results`_.
+     - Met. See `Results`_.
    * - C2
      - BIAS_OK releases the logic while the comparators are still slow, and reset release queues false
        rises, so strobes appear with no crossing.
@@ -113,4 +112,62 @@ All figures are from schematic netlists.
 Results
 -------
 
-RESULTS_PLACEHOLDER
+The figures below come from one ``signoff run signoff/droop_monitor.toml`` (signoff 1.6c) on 24 December
+2026, on the sources of the commit that added them, with schematic netlists at tt, ss_hot, ss_cold and
+ff_cold, and from ``make logic-test`` and ``make reset-test`` run the same day. The run ended SIGNOFF OPEN.
+
+R1
+  Trip bench at the four corners: trip errors within 1.24 mV at TAP0, TAP3 and TAP7 (0.87 mV at tt,
+  0.90 mV at ss_hot, 1.24 mV at ss_cold, 0.69 mV at ff_cold; row ``trip_shift``, met). The 20 mV falling
+  step at TAP0 switches at every corner: 1.18 ns at tt and 1.42 ns at ss_hot (``dispersion`` bench). The
+  droop switches all eight comparators both ways at every corner (row ``droop``, 0 errors). The trip was
+  first 1.1 to 2.9 mV low, from the second stage's current balance (``doc/failures/second_stage_ratio.rst``).
+  The headroom bench sweeps comparator 0's input through TAP0 and reads the block's output current where
+  the output crosses half the supply: at most 0.010 % of the tail current, at ss_hot, against the rule's
+  5 % (row ``block_current``, met at every corner).
+
+R2
+  Ratio bench, dispersion per edge with the block and without it (stretch row ``dispersion_ratio``, 0.89
+  to 1.17, missed). Falling edge: 612, 929, 674 and 520 ps with the block against 796, 996, 758 and 715 ps
+  without it (tt, ss_hot, ss_cold, ff_cold). Rising edge: 624, 580, 455 and 674 ps with the block against
+  596, 549, 433 and 649 ps without it. The block narrows the falling edge and slightly widens the rising
+  one, and the pooled dispersion (row ``dispersion``, 675 to 929 ps) stays open.
+
+R3
+  Headroom bench, operating point of comparator 0 with INN = 0.64 V and INP = 0.54 V: the tail node sits
+  at 153 mV at tt and 77 mV at ss_cold, and the tail sink carries 89 % and 78 % of its current at 0.3 V
+  (row ``tail_saturation``, open). The rising-edge dispersion still depends on the tap: 570 ps at TAP0 and
+  418 ps at TAP7 at tt. See ``doc/failures/tail_headroom.rst``.
+
+R4
+  Dispersion bench saving TAP3: 1.71 mV peak and 2.93 mV ns over the 2 ns after a step at tt, 2.27 to
+  3.63 mV ns over the corners (row ``tap_kick``, open). The references are fed through 5 ohm.
+
+R5
+  ``make logic-test`` case 2, the turn-back from 1.18 V to 1.02 V at eight clock phases: all strobes
+  present in order at every phase (45 of 45 checks passed).
+
+R6
+  Offset bench, 50 fixed-seed samples at tt: 3.39 mV at the comparator input and 5.09 mV at the rail
+  (rows ``offset_sigma`` and ``offset_sigma_rail``, met). The run with mismatch on the resistors alone
+  has not been made.
+
+R7
+  Dispersion bench saving NBIAS: 8.07 to 9.66 mV over the corners (row ``nbias_kick``, open). The runs
+  with the measured comparator alone and in reversed order have not been made.
+
+R9 and R10
+  Blanking bench, the whole circuit with the logic in co-simulation: IBIAS ramps over 1 us with the rail at
+  1.26 V, BIAS_OK rises at 338 to 401 ns, and eight 2 ns TEST_EN pulses follow at eight clock phases. Zero
+  strobes at every corner (row ``blanking``). The reset test gives no unknown output (``reset_unknowns``,
+  met).
+
+C1
+  Thresholds bench, rail swept over all eight levels: the worst threshold error is 1.37 mV at ss_cold and
+  0.70 mV at tt (row ``threshold_error``, met). Before the second stage was resized it was 5.05 mV at
+  ss_hot.
+
+C2
+  Blanking bench as for R9, and ``make logic-test`` case 3 (lines moving while BIAS_OK is low or settling,
+  reset released with the lines high): zero strobes.
+

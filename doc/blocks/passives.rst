@@ -127,7 +127,7 @@ These are device areas with spacing, before routing.
 Benches
 -------
 
-Each bench is a plain ngspice deck in ``benches/``. Run it through ``signoff sim`` with a configuration that lists the three cells and the bench, one corner at a time (``--corner tt``). Every bench feeds the rail through 10 ohm and the references through 5 ohm. A 50 ohm reference feed drops about 5 mV at each end of the ladder and shrinks the thresholds, so you should keep the feed at a few ohms.
+Each bench is a plain ngspice deck in ``benches/``, listed in ``signoff/droop_monitor.toml``. Run one at one corner with ``make sim BENCH=mux_ron CORNER=tt``. ``signoff run`` runs ``mux_ron`` for its row ``mux_ron`` and leaves ``divider_current`` and ``ladder_kick`` out, since no row reads them: the divider's current is judged by the ``droop`` bench's ``rail_current`` row and the ladder's thresholds by the ``thresholds`` bench, so these two stay design aids. Every bench feeds the rail through 10 ohm and the references through 5 ohm. A 50 ohm reference feed drops about 5 mV at each end of the ladder and shrinks the thresholds, so you should keep the feed at a few ohms.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +148,7 @@ Each bench is a plain ngspice deck in ``benches/``. Run it through ``signoff sim
 Results
 -------
 
-The figures below are from the schematic, one run of each bench at each corner, with no mismatch.
+The figures below are from ``signoff sim`` runs of each bench at each corner on 24 December 2026, schematic netlists, no mismatch.
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,39 @@ IBIAS (20 uA) --> bias_mirror --NBIAS--> tail and second-stage sinks, BIAS_OK   
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Figures from `signoff run signoff/droop_monitor.toml` (signoff 1.6c), run on 24 December 2026 on the sources of the commit that added this table, schematic netlists at the four corners tt, ss_hot, ss_cold and ff_cold. The verdict was SIGNOFF OPEN: every row that failed is on the pending list. Nothing is drawn yet, so no figure is from an extracted layout.
+
+| Row | Limit | Worst figure (corner) | Range over corners | State |
+|---|---|---|---|---|
+| dispersion | at most 300 ps | 929 ps (ss_hot) | 675 to 929 ps | missed, pending |
+| dispersion_typical (stretch) | at most 150 ps at tt | 799 ps (tt) | | missed |
+| delay_20mv | at most 1.5 ns | 1.45 ns (ss_hot) | 1.17 to 1.45 ns | met |
+| dispersion_ratio (stretch) | at most 0.4 | 1.17 (ff_cold) | 0.89 to 1.17 | missed |
+| offset_sigma | at most 6 mV | 3.39 mV (tt, 50 samples) | | met |
+| offset_sigma_rail | at most 9 mV | 5.09 mV (tt, 50 samples) | | met |
+| droop_typical | 0 strobe errors at tt | 0 (tt) | | met |
+| droop | 0 strobe errors | 0 | 0 at every corner | met |
+| triangle | 16 counters reading one | 16 | 16 at every corner | met |
+| power | at most 2 mW at tt | 0.92 mW (tt) | | met |
+| rail_current | at most 100 uA | 87.3 uA (ff_cold) | 70.1 to 87.3 uA | met |
+| reset_unknowns | 0 | 0 | | met |
+| model_agreement, logic_failures, logic_checked | | | | not built yet, pending |
+| setup_slack, hold_slack, route_violations | | | | not built yet, pending |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Worst figure (corner) | Range over corners | State |
+|---|---|---|---|---|
+| trip_shift | at most 2 mV | 1.24 mV (ss_cold) | 0.69 to 1.24 mV | met |
+| threshold_error | at most 5 mV | 1.37 mV (ss_cold) | 0.64 to 1.37 mV | met |
+| blanking | 0 strobes | 0 | 0 at every corner | met |
+| tail_saturation | at least 95 % | 77.7 % (ss_cold) | 77.7 to 90.5 % | missed, pending |
+| nbias_kick | at most 1 mV | 9.66 mV (ss_cold) | 8.07 to 9.66 mV | missed, pending |
+| tap_kick | at most 0.3 mV ns | 3.63 mV ns (ff_cold) | 2.27 to 3.63 mV ns | missed, pending |
+| mux_ron | at most 3 kohm | 2.79 kohm (ss_cold) | 0.58 to 2.79 kohm | met |
+| block_current | at most 5 % of the tail | 0.010 % (ss_hot) | 0.00002 to 0.010 % | met |
+
+The comparator is a first cut. Its delay at 20 mV meets the limit, but its dispersion is two to three times the limit, and its driving-current block lowers the falling edge's spread (715 to 996 ps without it, 520 to 929 ps with it, `ratio` bench) and widens the rising edge's a little (432 to 649 ps without it, 455 to 674 ps with it). `doc/design_review.rst` gives the state of each review finding, and `doc/failures/` the design failures met so far.
 
 ## Using it
 
