@@ -11,15 +11,8 @@ Late bias and short test-mode pulses with the logic in co-simulation
 vrail rail_src 0 1.26
 vpad pad_src 0 0.6
 ibias vdda ibias pwl(0 0 {ramp_start} 0 {ramp_start + ramp} {ibias})
-vtest test_a 0 pwl(0 0
-+ {first_pulse} 0 {first_pulse + 50p} {vdd} {first_pulse + 2n} {vdd} {first_pulse + 2.05n} 0
-+ {first_pulse + spacing} 0 {first_pulse + spacing + 50p} {vdd} {first_pulse + spacing + 2n} {vdd} {first_pulse + spacing + 2.05n} 0
-+ {first_pulse + 2 * spacing} 0 {first_pulse + 2 * spacing + 50p} {vdd} {first_pulse + 2 * spacing + 2n} {vdd} {first_pulse + 2 * spacing + 2.05n} 0
-+ {first_pulse + 3 * spacing} 0 {first_pulse + 3 * spacing + 50p} {vdd} {first_pulse + 3 * spacing + 2n} {vdd} {first_pulse + 3 * spacing + 2.05n} 0
-+ {first_pulse + 4 * spacing} 0 {first_pulse + 4 * spacing + 50p} {vdd} {first_pulse + 4 * spacing + 2n} {vdd} {first_pulse + 4 * spacing + 2.05n} 0
-+ {first_pulse + 5 * spacing} 0 {first_pulse + 5 * spacing + 50p} {vdd} {first_pulse + 5 * spacing + 2n} {vdd} {first_pulse + 5 * spacing + 2.05n} 0
-+ {first_pulse + 6 * spacing} 0 {first_pulse + 6 * spacing + 50p} {vdd} {first_pulse + 6 * spacing + 2n} {vdd} {first_pulse + 6 * spacing + 2.05n} 0
-+ {first_pulse + 7 * spacing} 0 {first_pulse + 7 * spacing + 50p} {vdd} {first_pulse + 7 * spacing + 2n} {vdd} {first_pulse + 7 * spacing + 2.05n} 0)
+* one 2 ns pulse every 200.5 ns, so eight pulses fall at eight clock phases before the stop
+vtest test_a 0 pulse(0 {vdd} {first_pulse} 50p 50p 1.95n {spacing})
 vaddr0 addr_a0 0 0
 vaddr1 addr_a1 0 0
 vaddr2 addr_a2 0 0
