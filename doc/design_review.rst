@@ -113,7 +113,7 @@ Results
 -------
 
 The figures below come from one ``signoff run signoff/droop_monitor.toml`` (signoff 1.6c) on 24 December
-2026, on the sources of the commit that added them, with schematic netlists at tt, ss_hot, ss_cold and
+2026, run by ``.ci/run`` on a clean clone of commit d29bbf8, with schematic netlists at tt, ss_hot, ss_cold and
 ff_cold, and from ``make logic-test`` and ``make reset-test`` run the same day. The run ended SIGNOFF OPEN.
 
 R1

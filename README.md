@@ -12,7 +12,7 @@ IBIAS (20 uA) --> bias_mirror --NBIAS--> tail and second-stage sinks, BIAS_OK   
 
 ## Results
 
-Figures from `signoff run signoff/droop_monitor.toml` (signoff 1.6c), run on 24 December 2026 on the sources of the commit that added this table, schematic netlists at the four corners tt, ss_hot, ss_cold and ff_cold. The verdict was SIGNOFF OPEN: every row that failed is on the pending list. Nothing is drawn yet, so no figure is from an extracted layout.
+Figures from `signoff run signoff/droop_monitor.toml` (signoff 1.6c), run on 24 December 2026 by `.ci/run` on a clean clone of commit d29bbf8, schematic netlists at the four corners tt, ss_hot, ss_cold and ff_cold. The verdict was SIGNOFF OPEN: every row that failed is on the pending list. Nothing is drawn yet, so no figure is from an extracted layout.
 
 | Row | Limit | Worst figure (corner) | Range over corners | State |
 |---|---|---|---|---|
