@@ -41,3 +41,4 @@ clean:
 	rm -rf build
 include mk/layout.mk
 include mk/crossings.mk
+include mk/model.mk

@@ -67,8 +67,12 @@ def read_schedule(path):
     return steps
 
 
-def step_delay(waves, step, stop_ns, vdda):
-    """Delay in seconds from CMP_IN crossing the tap's level to THERMk crossing VDDA/2."""
+def step_delay(waves, step, stop_ns, vdda, input_limit=INPUT_LIMIT, early=False):
+    """Delay in seconds from CMP_IN crossing the tap's level to THERMk crossing VDDA/2.
+
+    A ramp is a step whose input may take up to input_limit seconds to cross, and
+    on a ramp a comparator with offset may switch early, which early=True allows.
+    """
     k = step.comparator
     sense = 1 if step.edge == "rise" else -1
     side = "below" if sense > 0 else "above"
@@ -94,7 +98,7 @@ def step_delay(waves, step, stop_ns, vdda):
     time = waves.time
     inputs = [when for when, direction in crossings(time, waves.column("cmp_in"), level, start, stop)
               if direction == sense]
-    if not inputs or inputs[0] > step.step_ns * 1e-9 + INPUT_LIMIT:
+    if not inputs or inputs[0] > step.step_ns * 1e-9 + input_limit:
         raise MeasureError(f"cmp_in does not cross tap{k} ({level:.5f} V) on the edge of the {where}")
     lines = crossings(time, waves.column(f"therm{k}"), half, start, stop)
     if not lines:
@@ -103,17 +107,17 @@ def step_delay(waves, step, stop_ns, vdda):
     if direction != sense:
         raise MeasureError(f"therm{k} first crosses VDDA/2 the wrong way after the {where}")
     delay = when - inputs[0]
-    if delay < 0:
+    if delay < 0 and not early:
         raise MeasureError(f"therm{k} switches {-delay * 1e12:.1f} ps before cmp_in crosses in the {where}")
     return delay
 
 
-def measure_steps(waves, steps, vdda):
+def measure_steps(waves, steps, vdda, input_limit=INPUT_LIMIT, early=False):
     waves.require(["cmp_in"] + [f"{prefix}{step.comparator}" for step in steps for prefix in ("tap", "therm")])
     stops = [step.step_ns for step in steps[1:]] + [None]
     delays = []
     for step, stop_ns in zip(steps, stops):
-        delay = step_delay(waves, step, stop_ns, vdda)
+        delay = step_delay(waves, step, stop_ns, vdda, input_limit, early)
         progress(f"  {step.step_ns:10.3f} ns  comparator {step.comparator}  {step.edge:4}  "
                  f"{step.overdrive_mv:6.1f} mV  delay {delay * 1e9:.4f} ns")
         delays.append(delay)
