@@ -42,3 +42,4 @@ clean:
 include mk/layout.mk
 include mk/crossings.mk
 include mk/model.mk
+include mk/flow.mk
