@@ -201,17 +201,23 @@ module comparator_model #(
   always @(fire_request)
     if (fire_request == schedule && !committed) flip();
 
+  // Start settled on the first input value, whichever of these sees it first
+  task automatic settle();
+    out = in_volts > THRESHOLD;
+    last_time = $realtime;
+    ready = 1'b1;
+  endtask
+
   initial begin
     read_table();
     sort_table();
     build_curves();
     #0;
-    out = in_volts > THRESHOLD;
-    last_time = $realtime;
-    ready = 1'b1;
+    if (!ready) settle();
   end
 
   always @(in_volts)
-    if (ready && !committed) evaluate();
+    if (!ready)          settle();
+    else if (!committed) evaluate();
 
 endmodule

@@ -18,8 +18,7 @@ module droop_frontend_model #(
   // Divider and mux
   real comparator_in;
 
-  always @(rail_volts, pad_volts, mux_sel)
-    comparator_in = mux_sel ? pad_volts : DIVIDER_RATIO * rail_volts;
+  assign comparator_in = mux_sel ? pad_volts : DIVIDER_RATIO * rail_volts;
 
   // Ladder taps and comparators
   for (genvar level = 0; level < 8; level++) begin : comparator

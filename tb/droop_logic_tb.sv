@@ -1,12 +1,14 @@
 // Droop logic testbench
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 module droop_logic_tb;
 
   localparam real CLOCK_PERIOD = 4.0;
-  localparam int  WATCHDOG_CLOCKS = 60000;
+  localparam int  WATCHDOG_CLOCKS = 100000;
   localparam int  SETTLE_WAIT = 300;
+  localparam real STEP_NS = 0.02;
+  localparam real EDGE_VOLTS_PER_NS = 0.4;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -35,161 +37,138 @@ module droop_logic_tb;
 
   always #(CLOCK_PERIOD / 2) clk = ~clk;
 
-  // Analog side of the monitor
-  // The rail and the pad reach the comparators through the input mux, which
-  // follows mux_sel and pulls six lines low for a few nanoseconds each time
-  // it switches.
+  // Analog side
   real        rail_volts = 1.26;
   real        pad_volts = 0.60;
+  real        checker_volts = 1.26;
   real        disturb_ns = 3.0;
-  logic [7:0] rail_lines = 8'hff;
-  logic [7:0] pad_lines = 8'h00;
+  logic [7:0] model_therm;
   logic [7:0] disturb = 8'h00;
-  logic       mux_view = 1'b0;
 
-  assign therm = (mux_view ? pad_lines : rail_lines) & ~disturb;
+  droop_frontend_model frontend (
+    .rail_volts (rail_volts),
+    .pad_volts  (pad_volts),
+    .mux_sel    (mux_sel),
+    .therm      (model_therm)
+  );
 
+  assign therm = model_therm & ~disturb;
+
+  // Pull six lines low for a few nanoseconds whenever mux_sel switches. This
+  // stands for the input mux's switching transient, which the model lacks.
   always @(mux_sel) begin
-    mux_view <= #0.3 mux_sel;
-    disturb  <= #0.3 8'h3f;
-    disturb  <= #(0.3 + disturb_ns) 8'h00;
+    disturb <= #0.3 8'h3f;
+    disturb <= #(0.3 + disturb_ns) 8'h00;
   end
 
-  function automatic logic [7:0] rail_code(real volts);
-    for (int level = 0; level < 8; level++)
-      rail_code[level] = volts > 0.96 + 0.04 * level;
-  endfunction
+  // Give the checker whichever input the mux passes, in rail volts
+  always @(rail_volts, pad_volts, mux_sel)
+    checker_volts = mux_sel === 1'b1 ? 1.5 * pad_volts : rail_volts;
 
-  function automatic logic [7:0] pad_code(real volts);
-    for (int level = 0; level < 8; level++)
-      pad_code[level] = volts > 0.64 + 0.0266667 * level;
-  endfunction
+  strobe_checker check (
+    .clk       (clk),
+    .strobe    (strobe),
+    .code      (code),
+    .direction (direction),
+    .volts     (checker_volts)
+  );
 
-  task automatic set_rail(real volts);
-    rail_volts = volts;
-    rail_lines = rail_code(volts);
-  endtask
-
-  task automatic set_pad(real volts);
-    pad_volts = volts;
-    pad_lines = pad_code(volts);
-  endtask
-
-  // Ramp in 10 ps steps
-  task automatic ramp_rail(real target, real volts_per_ns);
-    real start = rail_volts;
-    int  steps = $rtoi((target > start ? target - start : start - target) /
-                       volts_per_ns / 0.01);
-    for (int step = 1; step <= steps; step++) begin
-      #0.01;
-      set_rail(start + (target - start) * step / steps);
-    end
-  endtask
-
-  task automatic ramp_pad(real target, real volts_per_ns);
-    real start = pad_volts;
-    int  steps = $rtoi((target > start ? target - start : start - target) /
-                       volts_per_ns / 0.01);
-    for (int step = 1; step <= steps; step++) begin
-      #0.01;
-      set_pad(start + (target - start) * step / steps);
-    end
-  endtask
-
-  // Strobe log and checks
-  logic [3:0] seen[$];
-  logic [3:0] expected[$];
-  int         passed = 0;
-  int         failed = 0;
-  int         clocks = 0;
-  int         mux_rises = 0;
-  bit         outputs_checked = 1'b0;
-
+  // Watchdog and unknown outputs
+  int          clocks = 0;
+  int          mux_rises = 0;
+  bit          outputs_watched = 1'b0;
+  bit          outputs_known = 1'b1;
   logic [14:0] outputs;
 
   assign outputs = {count_data, overflow, direction, code, strobe, mux_sel};
 
   always @(posedge clk) begin
     clocks++;
-    if (strobe === 1'b1) seen.push_back({code, direction});
-    if (outputs_checked && $isunknown(outputs)) begin
-      $display("  unknown output at %0t ps: %b", $realtime, outputs);
-      failed++;
-      outputs_checked = 1'b0;
+    if (outputs_watched && outputs_known && $isunknown(outputs)) begin
+      $display("  FAIL  unknown output at %.3f ns: %b", $realtime, outputs);
+      outputs_known = 1'b0;
     end
     if (clocks > WATCHDOG_CLOCKS) begin
-      $display("watchdog: %0d clocks without finishing", WATCHDOG_CLOCKS);
-      $display("%0d passed, %0d failed", passed, failed + 1);
+      $display("  FAIL  watchdog: %0d clocks without finishing", WATCHDOG_CLOCKS);
       $finish_and_return(2);
     end
   end
 
   always @(posedge mux_sel) mux_rises++;
 
-  task automatic check(bit condition, string what);
-    if (condition) begin
-      passed++;
-      $display("  pass  %s", what);
-    end else begin
-      failed++;
-      $display("  FAIL  %s", what);
-    end
-  endtask
-
-  function automatic string event_name(logic [3:0] entry);
-    return $sformatf(" %0d%s", entry[3:1], entry[0] ? "u" : "d");
-  endfunction
-
-  task automatic expect_down(int first, int last);
-    for (int level = first; level >= last; level--) expected.push_back({3'(level), 1'b0});
-  endtask
-
-  task automatic expect_up(int first, int last);
-    for (int level = first; level <= last; level++) expected.push_back({3'(level), 1'b1});
-  endtask
-
-  task automatic check_strobes(string what);
-    bit same = seen.size() == expected.size();
-    for (int index = 0; same && index < seen.size(); index++)
-      same = seen[index] === expected[index];
-    if (!same) begin
-      string expected_text = "";
-      string seen_text = "";
-      for (int index = 0; index < expected.size(); index++)
-        expected_text = {expected_text, event_name(expected[index])};
-      for (int index = 0; index < seen.size(); index++)
-        seen_text = {seen_text, event_name(seen[index])};
-      $display("        expected%s", expected_text);
-      $display("        seen    %s", seen_text);
-    end
-    check(same, $sformatf("%s (%0d strobes)", what, seen.size()));
-    seen.delete();
-    expected.delete();
-  endtask
-
+  // Stimulus
   task automatic wait_clocks(int count);
     repeat (count) @(posedge clk);
   endtask
 
-  // Wait for a clock edge and then a fraction of the period
   task automatic after_edge(real offset_ns);
     @(posedge clk);
     #(offset_ns);
   endtask
 
-  // Reset and let the blank run out
+  // Ramp in steps of at most 20 ps
+  task automatic move_rail(real target, real volts_per_ns);
+    real start = rail_volts;
+    real span_ns = (target > start ? target - start : start - target) / volts_per_ns;
+    int  steps = $rtoi(span_ns / STEP_NS) + 1;
+    for (int step = 1; step <= steps; step++) begin
+      #(span_ns / steps);
+      rail_volts = start + (target - start) * step / steps;
+    end
+  endtask
+
+  task automatic move_pad(real target, real volts_per_ns);
+    real start = pad_volts;
+    real span_ns = (target > start ? target - start : start - target) / volts_per_ns;
+    int  steps = $rtoi(span_ns / STEP_NS) + 1;
+    for (int step = 1; step <= steps; step++) begin
+      #(span_ns / steps);
+      pad_volts = start + (target - start) * step / steps;
+    end
+  endtask
+
+  // Pulse the rail with 100 ps edges, width measured between edge midpoints
+  task automatic pulse_rail(real peak, real width_ns);
+    real rest = rail_volts;
+    move_rail(peak, EDGE_VOLTS_PER_NS);
+    #(width_ns - (peak > rest ? peak - rest : rest - peak) / EDGE_VOLTS_PER_NS);
+    move_rail(rest, EDGE_VOLTS_PER_NS);
+  endtask
+
+  // Reset and let the settling blank run out
   task automatic restart(logic bias);
+    check.go_quiet();
     #0.7 rst_n = 1'b0;
     test_en = 1'b0;
     bias_ok = bias;
     wait_clocks(4);
     #1.3 rst_n = 1'b1;
     wait_clocks(SETTLE_WAIT);
-    seen.delete();
-    expected.delete();
+    if (bias) check.go_active();
+  endtask
+
+  // Switch test mode with the checker quiet through the mux blank
+  task automatic set_test_mode(logic enable);
+    check.go_quiet();
+    after_edge(1.9);
+    test_en = enable;
+    wait_clocks(20);
+    check.go_active();
+  endtask
+
+  // Droop from 1.26 V and back, checked once the queue has drained
+  task automatic droop(real bottom, real down_volts_per_ns, real rest_ns,
+                       real up_volts_per_ns, string what);
+    after_edge(1.37);
+    move_rail(bottom, down_volts_per_ns);
+    #(rest_ns);
+    move_rail(1.26, up_volts_per_ns);
+    wait_clocks(40);
+    check.flush(what);
   endtask
 
   logic [7:0] counts[16];
+  logic [7:0] expected[16];
 
   task automatic read_counts();
     for (int address = 0; address < 16; address++) begin
@@ -199,80 +178,230 @@ module droop_logic_tb;
     end
   endtask
 
+  // Compare every counter with its expected value, one item each
+  task automatic check_counts(string what);
+    int wrong = 0;
+    read_counts();
+    for (int address = 0; address < 16; address++) begin
+      check.item(counts[address] === expected[address],
+                 $sformatf("counter %0d (level %0d, %s) reads %0d, expected %0d", address,
+                           address / 2, address % 2 ? "up" : "down", counts[address],
+                           expected[address]), 1'b0);
+      if (counts[address] !== expected[address]) wrong++;
+    end
+    if (wrong == 0) $display("  pass  %s (16 counters)", what);
+    else $display("  FAIL  %s (%0d of 16 counters wrong)", what, wrong);
+  endtask
+
   // Cases
-  task automatic full_droop();
-    $display("case 1: full droop 1.26 V to 0.92 V and back");
+  task automatic full_droops();
+    $display("case 1: full droops 1.26 V to 0.92 V and back");
+    rail_volts = 1.26;
     restart(1'b1);
-    after_edge(1.37);
-    ramp_rail(0.92, 0.04 / 4.7);
-    ramp_rail(1.26, 0.04 / 4.7);
-    wait_clocks(40);
-    expect_down(7, 0);
-    expect_up(0, 7);
-    check_strobes("full droop gives 7..0 down then 0..7 up");
+    droop(0.92, 0.34 / 40.0, 0.0, 0.34 / 40.0, "40 ns down, 40 ns up");
+    droop(0.92, 0.34 / 200.0, 0.0, 0.34 / 200.0, "200 ns down, 200 ns up");
+    droop(0.92, 0.34 / 10.0, 0.0, 0.34 / 10.0, "10 ns down, 10 ns up");
+    droop(0.92, 0.34 / 10.0, 20.0, 0.34 / 200.0, "10 ns down, 20 ns at 0.92 V, 200 ns up");
+  endtask
+
+  task automatic partial_droops();
+    $display("case 2: partial droops to each depth at 8.5 mV/ns");
+    for (int level = 7; level >= 1; level--)
+      droop(0.94 + 0.04 * level, 0.0085, 20.0, 0.0085,
+            $sformatf("down to %.2f V, through thresholds 7 to %0d", 0.94 + 0.04 * level, level));
   endtask
 
   task automatic turn_back();
-    $display("case 2: turn-back 1.18 V to 1.02 V at eight clock phases");
-    restart(1'b1);
-    set_rail(1.18);
-    wait_clocks(20);
-    seen.delete();
+    $display("case 3: 1.18 V to 1.02 V at 20 mV/ns, 4 ns there and back, at eight clock phases");
+    move_rail(1.18, 0.0085);
+    wait_clocks(40);
+    check.flush("move to 1.18 V");
     for (int phase = 0; phase < 8; phase++) begin
       after_edge(0.1 + 0.5 * phase);
-      ramp_rail(1.02, 0.02);
+      move_rail(1.02, 0.02);
       #4;
-      ramp_rail(1.18, 0.02);
-      wait_clocks(30);
-      expect_down(5, 2);
-      expect_up(2, 5);
-      check_strobes($sformatf("turn-back at phase %0.1f ns", 0.1 + 0.5 * phase));
+      move_rail(1.18, 0.02);
+      wait_clocks(40);
+      check.flush($sformatf("turn-back at phase %.1f ns", 0.1 + 0.5 * phase));
     end
+  endtask
+
+  task automatic short_pulses();
+    real widths[4] = '{0.5, 1.0, 2.0, 3.5};
+    int  pairs, failures_before;
+    $display("case 4: rail pulses shorter than a clock across one threshold at eight clock phases");
+    for (int width = 0; width < 4; width++)
+      for (int sense = 0; sense < 2; sense++) begin
+        pairs = 0;
+        failures_before = check.failures;
+        for (int phase = 0; phase < 8; phase++) begin
+          after_edge(0.2 + 0.5 * phase);
+          pulse_rail(sense ? 1.14 : 1.22, widths[width]);
+          wait_clocks(20);
+          check.flush($sformatf("%.1f ns pulse to %s V at phase %.1f ns", widths[width],
+                                sense ? "1.14" : "1.22", 0.2 + 0.5 * phase), 1'b0);
+          if (check.last_strobes != 0) pairs++;
+        end
+        $display("  %s  %.1f ns pulses across threshold %0d: %0d of 8 phases gave a pair, the rest none",
+                 check.failures == failures_before ? "pass" : "FAIL", widths[width],
+                 sense ? 5 : 6, pairs);
+      end
+  endtask
+
+  task automatic triangle();
+    $display("case 5: test-mode triangle on the pad, 0.60 V to 0.87 V and back in 1 us");
+    rail_volts = 1.26;
+    pad_volts = 0.60;
+    restart(1'b1);
+    set_test_mode(1'b1);
+    check.item(mux_sel === 1'b1, "mux_sel follows test_en");
+    move_pad(0.87, 0.27 / 500.0);
+    move_pad(0.60, 0.27 / 500.0);
+    wait_clocks(40);
+    check.flush("triangle gives 0 to 7 up, then 7 to 0 down");
+    foreach (expected[address]) expected[address] = 8'd1;
+    check_counts("every counter reads exactly 1 after the triangle");
+  endtask
+
+  task automatic saturation();
+    int         failures_before, strobes_before;
+    $display("case 6: counter saturation, 300 pad pulses across threshold 3");
+    set_test_mode(1'b0);
+    droop(0.92, 0.0085, 0.0, 0.0085, "droop outside test mode");
+    foreach (expected[address]) expected[address] = 8'd1;
+    check_counts("counters hold outside test mode");
+    set_test_mode(1'b1);
+    foreach (expected[address]) expected[address] = 8'd0;
+    check_counts("entering test mode clears the counters");
+
+    failures_before = check.failures;
+    strobes_before = check.strobes;
+    move_pad(0.705, 0.27 / 500.0);
+    for (int pulse = 0; pulse < 300; pulse++) begin
+      #18;
+      move_pad(0.735, EDGE_VOLTS_PER_NS);
+      #20;
+      move_pad(0.705, EDGE_VOLTS_PER_NS);
+      if (pulse % 25 == 24) begin
+        wait_clocks(10);
+        check.flush($sformatf("pad pulses %0d to %0d", pulse - 23, pulse + 1), 1'b0);
+      end
+    end
+    move_pad(0.60, 0.27 / 500.0);
+    wait_clocks(40);
+    check.flush("ramp down from 0.705 V", 1'b0);
+    $display("  %s  300 pad pulses across threshold 3 (%0d strobes)",
+             check.failures == failures_before ? "pass" : "FAIL",
+             check.strobes - strobes_before);
+
+    foreach (expected[address]) expected[address] = address < 6 ? 8'd1 : 8'd0;
+    expected[6] = 8'd255;
+    expected[7] = 8'd255;
+    check_counts("level 3 counters stop at 255, the others are untouched");
+    set_test_mode(1'b0);
+  endtask
+
+  task automatic queue_overflow();
+    $display("case 7: event queue overflow");
+    rail_volts = 1.26;
+    restart(1'b1);
+    after_edge(2.1);
+    for (int toggle = 0; toggle < 12; toggle++) begin
+      move_rail(rail_volts > 1.0 ? 0.92 : 1.26, 3.4);
+      #(CLOCK_PERIOD - 0.1);
+    end
+    wait_clocks(120);
+    check.flush("twelve steps through all eight thresholds, one a clock");
+    check.item(overflow === 1'b0, "no overflow while 12 entries wait");
+
+    // Lost events leave the strobes unpredictable, so only the flag is checked
+    check.go_ignore();
+    after_edge(2.1);
+    for (int toggle = 0; toggle < 30; toggle++) begin
+      move_rail(rail_volts > 1.0 ? 0.92 : 1.26, 3.4);
+      #(CLOCK_PERIOD - 0.1);
+    end
+    wait_clocks(300);
+    check.discard();
+    check.go_active();
+    check.item(overflow === 1'b1, "overflow set once more than 16 entries wait");
+    droop(0.92, 0.0085, 0.0, 0.0085, "droop after the overflow");
+    check.item(overflow === 1'b1, "overflow stays set through normal traffic");
+    set_test_mode(1'b1);
+    set_test_mode(1'b0);
+    check.item(overflow === 1'b1, "overflow stays set through a mode change");
+    restart(1'b1);
+    check.item(overflow === 1'b0, "reset clears overflow");
+  endtask
+
+  task automatic reset_in_traffic();
+    real droop_start;
+    $display("case 8: reset asserted in the middle of a droop");
+    rail_volts = 1.26;
+    restart(1'b1);
+    after_edge(1.37);
+    droop_start = $realtime;
+    move_rail(0.92, 0.034);
+    #13.6 rst_n = 1'b0;
+    check.flush("strobes before the reset", 1'b1, droop_start);
+    check.go_quiet();
+    #0.5;
+    check.item(strobe === 1'b0 && code === 3'd0 && direction === 1'b0 && overflow === 1'b0 &&
+               mux_sel === 1'b0 && count_data === 8'd0, "outputs at their reset values");
+
+    // The rail recovers through every threshold inside the settling blank
+    fork
+      begin
+        wait_clocks(4);
+        #1.3 rst_n = 1'b1;
+      end
+      move_rail(1.26, 0.0085);
+    join
+    wait_clocks(220);
+    move_rail(1.22, 0.0085);
+    wait_clocks(40);
+    check.expect_none("no strobe from reset release to 256 clocks after it");
+    check.go_active();
+    move_rail(1.26, 0.0085);
+    wait_clocks(40);
+    check.flush("first crossing after the settling blank");
+    droop(0.92, 0.0085, 0.0, 0.0085, "droop after the reset");
   endtask
 
   task automatic late_bias();
-    int seed = 7;
-    $display("case 3: lines moving while bias_ok is low or settling, reset with lines high");
-    set_rail(1.26);
+    $display("case 9: lines moving while bias_ok is low");
+    rail_volts = 1.26;
     restart(1'b0);
-    for (int change = 0; change < 10; change++) begin
-      #(10.0 + (($random(seed) & 32'h3ff) / 10.0));
-      rail_lines = 8'($random(seed));
-    end
+    move_rail(0.92, 0.0085);
+    move_rail(1.10, 0.0085);
     #2.9 bias_ok = 1'b1;
-    for (int change = 0; change < 6; change++) begin
-      #(20.0 + (($random(seed) & 32'h3ff) / 10.0));
-      rail_lines = 8'($random(seed));
-    end
-    #3.3 rail_lines = 8'h0f;
+    wait_clocks(50);
+    move_rail(1.26, 0.0085);
     wait_clocks(SETTLE_WAIT);
-    check_strobes("no strobe while bias_ok is low or settling");
+    check.expect_none("no strobe while bias_ok is low or settling");
+    check.go_active();
+    droop(0.92, 0.0085, 0.0, 0.0085, "droop once bias_ok has settled");
 
-    after_edge(1.9);
-    rail_lines = 8'h07;
-    wait_clocks(20);
-    expect_down(3, 3);
-    check_strobes("blank ends after the settling time");
-
+    check.go_quiet();
     #0.4 bias_ok = 1'b0;
-    #37 rail_lines = 8'hff;
+    wait_clocks(5);
+    move_rail(0.92, 0.0085);
     #61 bias_ok = 1'b1;
-    wait_clocks(100);
-    #1.7 rail_lines = 8'h01;
+    wait_clocks(40);
+    move_rail(1.26, 0.0085);
     wait_clocks(SETTLE_WAIT);
-    check_strobes("no strobe after bias_ok drops and returns");
-
-    set_rail(1.26);
-    restart(1'b1);
-    check_strobes("no strobe after reset release with lines high");
+    check.expect_none("no strobe after bias_ok drops and returns");
+    check.go_active();
+    droop(0.92, 0.0085, 0.0, 0.0085, "droop after bias_ok returns");
   endtask
 
-  task automatic test_pulse();
+  task automatic test_pulses();
     int rises_before;
-    $display("case 4: 2 ns test_en pulse at eight clock phases");
-    set_rail(1.18);
-    set_pad(0.60);
+    $display("case 10: 2 ns test_en pulses at eight clock phases");
+    rail_volts = 1.18;
+    pad_volts = 0.60;
     restart(1'b1);
+    check.go_quiet();
     rises_before = mux_rises;
     for (int phase = 0; phase < 8; phase++) begin
       disturb_ns = 2.0 + 0.25 * phase;
@@ -281,158 +410,50 @@ module droop_logic_tb;
       #2 test_en = 1'b0;
       wait_clocks(30);
     end
-    $display("  mux_sel pulsed at %0d of 8 phases", mux_rises - rises_before);
-    check(mux_rises - rises_before >= 1 && mux_rises - rises_before <= 7,
-          "pulse caught at some phases and missed at others");
-    check_strobes("no strobe from test_en pulses");
     disturb_ns = 3.0;
+    check.expect_none("no strobe from the test_en pulses");
+    $display("        mux_sel pulsed at %0d of 8 phases", mux_rises - rises_before);
+    check.item(mux_rises - rises_before >= 1 && mux_rises - rises_before <= 7,
+               "the pulse is caught at some phases and missed at others");
+    check.go_active();
+    move_rail(1.02, 0.02);
+    #4;
+    move_rail(1.18, 0.02);
+    wait_clocks(40);
+    check.flush("rail strobes after the pulses");
   endtask
 
-  task automatic test_mode();
-    bit         all_ones, all_zero, saturated;
-    $display("case 5: test-mode counters");
-    set_rail(1.26);
-    set_pad(0.60);
-    restart(1'b1);
-
-    #1.9 test_en = 1'b1;
-    wait_clocks(20);
-    check(mux_sel === 1'b1, "mux_sel follows test_en");
-    ramp_pad(0.87, 0.27 / 500.0);
-    ramp_pad(0.60, 0.27 / 500.0);
-    wait_clocks(20);
-    expect_up(0, 7);
-    expect_down(7, 0);
-    check_strobes("triangle gives 0..7 up then 7..0 down");
-    read_counts();
-    all_ones = 1'b1;
-    for (int address = 0; address < 16; address++) all_ones &= counts[address] === 8'd1;
-    check(all_ones, "triangle leaves one count in each of the 16 counters");
-
-    #2.3 test_en = 1'b0;
-    wait_clocks(20);
-    ramp_rail(0.92, 0.04 / 4.7);
-    ramp_rail(1.26, 0.04 / 4.7);
-    wait_clocks(20);
-    expect_down(7, 0);
-    expect_up(0, 7);
-    check_strobes("droop outside test mode");
-    read_counts();
-    all_ones = 1'b1;
-    for (int address = 0; address < 16; address++) all_ones &= counts[address] === 8'd1;
-    check(all_ones, "counters hold outside test mode");
-
-    #0.6 test_en = 1'b1;
-    wait_clocks(20);
-    read_counts();
-    all_zero = 1'b1;
-    for (int address = 0; address < 16; address++) all_zero &= counts[address] === 8'd0;
-    check(all_zero, "entering test mode clears the counters");
-
-    ramp_pad(0.705, 0.27 / 500.0);
-    for (int pulse = 0; pulse < 300; pulse++) begin
-      #20 set_pad(0.73);
-      #20 set_pad(0.705);
-    end
-    ramp_pad(0.60, 0.27 / 500.0);
-    wait_clocks(20);
-    expect_up(0, 2);
-    for (int pulse = 0; pulse < 300; pulse++) begin
-      expect_up(3, 3);
-      expect_down(3, 3);
-    end
-    expect_down(2, 0);
-    check_strobes("line 3 toggled 300 times");
-    read_counts();
-    saturated = counts[7] === 8'd255 && counts[6] === 8'd255;
-    for (int address = 0; address < 6; address++) saturated &= counts[address] === 8'd1;
-    for (int address = 8; address < 16; address++) saturated &= counts[address] === 8'd0;
-    check(saturated, "level 3 counters saturate at 255");
-    #1.0 test_en = 1'b0;
-    wait_clocks(20);
-    seen.delete();
-  endtask
-
-  task automatic queue_overflow();
-    $display("case 6: event queue overflow");
-    set_rail(1.26);
-    restart(1'b1);
-    after_edge(2.1);
-    for (int toggle = 0; toggle < 12; toggle++) begin
-      rail_lines = ~rail_lines;
-      #(CLOCK_PERIOD);
-    end
-    wait_clocks(120);
-    for (int toggle = 0; toggle < 6; toggle++) begin
-      expect_down(7, 0);
-      expect_up(0, 7);
-    end
-    check_strobes("twelve full entries queue without loss");
-    check(overflow === 1'b0, "no overflow while the queue keeps up");
-
-    after_edge(2.1);
-    for (int toggle = 0; toggle < 30; toggle++) begin
-      rail_lines = ~rail_lines;
-      #(CLOCK_PERIOD);
-    end
-    wait_clocks(200);
-    check(overflow === 1'b1, "overflow set once more than 16 entries wait");
-    #1.4 test_en = 1'b1;
-    wait_clocks(20);
-    #1.4 test_en = 1'b0;
-    wait_clocks(20);
-    check(overflow === 1'b1, "overflow stays set through a mode change");
-    seen.delete();
-    restart(1'b1);
-    check(overflow === 1'b0, "reset clears overflow");
-  endtask
-
-  task automatic short_pulses();
-    int pairs = 0;
-    $display("case 7: 1 ns line pulses at eight clock phases");
-    set_rail(1.18);
-    restart(1'b1);
-    for (int phase = 0; phase < 8; phase++) begin
-      after_edge(0.2 + 0.5 * phase);
-      rail_lines[6] = 1'b1;
-      #1 rail_lines[6] = 1'b0;
-      wait_clocks(20);
-      if (seen.size() != 0) begin
-        pairs++;
-        expect_up(6, 6);
-        expect_down(6, 6);
-      end
-      check_strobes($sformatf("rising pulse on line 6 at phase %0.1f ns", 0.2 + 0.5 * phase));
-
-      after_edge(0.2 + 0.5 * phase);
-      rail_lines[2] = 1'b0;
-      #1 rail_lines[2] = 1'b1;
-      wait_clocks(20);
-      if (seen.size() != 0) begin
-        pairs++;
-        expect_down(2, 2);
-        expect_up(2, 2);
-      end
-      check_strobes($sformatf("falling pulse on line 2 at phase %0.1f ns", 0.2 + 0.5 * phase));
-    end
-    $display("  %0d of 16 pulses were sampled and gave a pair", pairs);
-  endtask
+  string table_path;
+  int    table_file;
 
   initial begin
-    $display("droop_logic testbench");
+    if (!$value$plusargs("table=%s", table_path))
+      $fatal(1, "droop_logic_tb: no +table=PATH given");
+    table_file = $fopen(table_path, "r");
+    if (table_file == 0) $fatal(1, "droop_logic_tb: table %s not found", table_path);
+    $fclose(table_file);
+    $display("droop_logic testbench, table %s", table_path);
+
+    // Let the first clock edge apply the reset before anything is checked
+    wait_clocks(2);
     restart(1'b1);
-    outputs_checked = 1'b1;
-    full_droop();
+    outputs_watched = 1'b1;
+    full_droops();
+    partial_droops();
     turn_back();
-    late_bias();
-    test_pulse();
-    test_mode();
-    queue_overflow();
     short_pulses();
-    check(outputs_checked, "no unknown output after the first reset");
-    $display("%0d clocks simulated", clocks);
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish_and_return(failed == 0 ? 0 : 1);
+    triangle();
+    saturation();
+    queue_overflow();
+    reset_in_traffic();
+    late_bias();
+    test_pulses();
+    check.item(outputs_known, "no unknown output after the first reset");
+    $display("droop_logic testbench: %0d clocks simulated, %0d crossings, %0d strobes",
+             clocks, check.crossings, check.strobes);
+    $display("failures = %0d", check.failures);
+    $display("checked = %0d", check.checked);
+    $finish_and_return(0);
   end
 
 endmodule
