@@ -33,8 +33,11 @@ RAMP_LOW = 0.92 * 2 / 3
 RAMP_NS = 40.0
 
 # A 200 ps ceiling on the timestep gave delays within 3 ps of 50 ps in trial
-# runs of the dispersion deck, at half the CPU time.
+# runs of the dispersion deck, at half the CPU time. KLU gave the same delays.
 MAX_STEP = "200p"
+
+# First-stage nodes of comparator 3, kept to explain the ramp figure
+INNER_NODES = ("xc3_x", "xc3_d")
 
 RECORDS_SEED = 20261225
 MODEL_SOURCES = ["model/model_tb.sv", "model/droop_frontend_model.sv", "model/comparator_model.sv"]
@@ -95,8 +98,10 @@ def ramp_sequence(start_ns):
 
 # Transistor runs
 
-def deck(name, points, stop_ns, header, netlist):
+def deck(name, points, stop_ns, header, netlist, inner=()):
     pwl = "\n".join(f"+ {t:.4f}n {v:.6f}" for t, v in points)
+    saved = "v(cmp_in) " + " ".join(f"v(tap{k}) v(therm{k})" for k in range(8))
+    saved += "".join(f" v(xarray.{node})" for node in inner)
     return f"""Comparator array for the model: {name}
 .include {header}
 .include {netlist}
@@ -122,14 +127,15 @@ xarray cmp_in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 {chr(10).join(f"xtdc{k} tdc{k} therm{k} vdda 0 sg13g2_inv_1" for k in range(8))}
 {chr(10).join(f"cline{k} therm{k} 0 30f" for k in range(8))}
 
-.save v(cmp_in) {" ".join(f"v(tap{k}) v(therm{k})" for k in range(8))}
+.save {saved}
+.options klu
 .tran 10p {stop_ns + 1:.3f}n 0 {MAX_STEP}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.txt v(cmp_in) {" ".join(f"v(tap{k}) v(therm{k})" for k in range(8))}
+wrdata {name}.txt {saved}
 quit
 .endc
 .end
@@ -289,7 +295,8 @@ def main():
     # Simulate the grid and the test sequence side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
         grid_job = pool.submit(simulate, folder, "grid", deck("grid", grid_points, grid_stop, header, netlist))
-        test_job = pool.submit(simulate, folder, "test", deck("test", test_points, stop_ns, header, netlist))
+        test_job = pool.submit(simulate, folder, "test",
+                               deck("test", test_points, stop_ns, header, netlist, INNER_NODES))
         grid_waves, test_waves = grid_job.result(), test_job.result()
 
     try:
