@@ -37,6 +37,7 @@ cline6 therm6 0 30f
 cline7 therm7 0 30f
 
 .save v(cmp_in) v(tap0) v(tap3) v(tap7) v(therm0) v(therm3) v(therm7) v(nbias)
+.options klu
 .tran 10p {dispersion_stop} 0 50p
 
 .control
