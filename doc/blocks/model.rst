@@ -110,8 +110,9 @@ them in order. A crossing may go without a strobe only with the next crossing of
 Limits
 ------
 
-The model fires late on slow ramps. At the droop slope it is 0.2 to 0.65 ns behind the transistors
-(``ramp_error_ps``), and more so on the rising edge. The integral starts at the crossing, but on a slow
+The model fires late on slow ramps. At the droop slope and tt it is 0.12 to 0.23 ns behind the
+transistors on falling crossings and 0.57 to 0.65 ns on rising ones (``ramp_error_ps``, from
+``signoff sim signoff/droop_monitor.toml model --corner tt`` at commit b0ae87b). The integral starts at the crossing, but on a slow
 ramp the first stage's output x has already moved most of the way to the trip before the input crosses.
 In the model bench at tt, x of comparator 3 is 8 mV (falling) and 23 mV (rising) from d as the ramp
 crosses TAP3, against 200 and 244 mV at rest before a step from 100 mV away, which is what the table
