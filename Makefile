@@ -8,9 +8,17 @@ CORNER ?= tt
 
 include mk/logic.mk
 
-.PHONY: all stimulus test pytest signoff sim ci crossings clean
+PIP := $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check
+FIGURE_RUN ?= build/signoff/droop_monitor
+
+.PHONY: all setup stimulus test pytest signoff sim ci crossings figures clean
 
 all: cosim
+
+# Install the Python packages that the scripts import
+setup:
+	$(PIP) pytest numpy
+	$(PYTHON) -c "import klayout.db" 2> /dev/null || $(PIP) klayout
 
 # Regenerate the bench inputs that scripts write
 stimulus:
@@ -36,6 +44,11 @@ sim: cosim
 
 # Everything CI runs
 ci: test signoff
+
+# Draw the datasheet's figures from a sign-off run, named on each figure
+figures:
+	$(PYTHON) -c "import matplotlib" 2> /dev/null || $(PIP) matplotlib
+	$(PYTHON) doc/figures.py $(FIGURE_RUN) --label "$(FIGURE_LABEL)"
 
 clean:
 	rm -rf build
