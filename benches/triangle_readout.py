@@ -8,9 +8,11 @@ and run `make stimulus`, never the outputs.
 import argparse
 import pathlib
 
-START_NS = 2304.0
-SLOT_NS = 12.0
-SAMPLE_NS = 10.0
+# Each address is held for two clocks and read 7 ns after it is set, so COUNT_ADDR
+# has been steady for a full clock before the count is read.
+START_NS = 2064.0
+SLOT_NS = 8.0
+SAMPLE_NS = 7.0
 EDGE_NS = 0.05
 COUNTERS = 16
 
