@@ -51,8 +51,9 @@ on the current sources, from ``signoff run signoff/droop_monitor.toml`` unless a
        turns back within the lag.
      - high
      - Per-line events queued in level order, one strobe a clock, 16 entries, sticky overflow.
-     - ``make logic-test``, case 2 (turn-back at eight clock phases).
-     - Met.
+     - ``logic`` bench around the model (rows ``logic_failures``, ``logic_checked``), its turn-back case at
+       eight clock phases; the long droop records in the ``model`` bench at every corner (row ``records``).
+     - Met. See `Results`_.
    * - R6
      - Offset parts add up to more than the budget, and the divider and ladder had no width.
      - medium
@@ -71,9 +72,11 @@ on the current sources, from ``signoff run signoff/droop_monitor.toml`` unless a
      - A model that fires once the elapsed time reaches the delay at the present overdrive fires early on a
        ramp.
      - medium
-     - The model integrates the overdrive.
+     - The model integrates the overdrive from the crossing and fires t0 after the integral reaches
+       K(V) = (d(V) - t0) V.
      - ``model`` bench, figure ``ramp_error_ps``.
-     - Not built yet.
+     - Open. The model now fires late on the ramp, because the first stage has already moved most of the
+       way to the trip when a slow ramp crosses. See ``doc/blocks/model.rst`` and `Results`_.
    * - R9
      - IBIAS arriving late after reset gives rising strobes with no crossing.
      - medium
@@ -91,8 +94,9 @@ on the current sources, from ``signoff run signoff/droop_monitor.toml`` unless a
      - medium
      - Circuit faults patch the layout script as well and redraw; the model fault is caught by the
        project's own row on the model's dispersion.
-     - ``signoff`` faults group.
-     - Met for the array's two faults; the model's fault is not built yet.
+     - ``signoff`` faults group; the replica sink width fault patches the comparator and the layout
+       script, and is caught by the project row ``model_dispersion_held``.
+     - Met. See `Results`_.
    * - C1
      - The reference source resistance shifts every threshold (50 ohm loses 5 mV at each end), and no row
        checks absolute thresholds.
@@ -184,7 +188,8 @@ on the current sources, from ``signoff run signoff/droop_monitor.toml`` unless a
      - Both planned circuit faults named parts that no longer exist.
      - medium
      - The block's follower gate on d (schematic and layout script) and a pair finger wired across in the
-       layout script.
+       layout script; for the model, the second stage's replica sink drawn as wide as its sink (schematic
+       and layout script).
      - ``signoff`` faults group of both configurations.
      - Met. See `Results`_.
 
