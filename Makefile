@@ -39,7 +39,7 @@ signoff: cosim layout
 	done
 
 # One bench at one corner while designing
-sim: cosim
+sim: cosim layout
 	signoff sim signoff/droop_monitor.toml $(BENCH) --corner $(CORNER)
 
 # Everything CI runs

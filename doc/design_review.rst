@@ -196,9 +196,9 @@ on the current sources, from ``signoff run signoff/droop_monitor.toml`` unless a
 Results
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit bf4606d (signoff 1.6c), run on
-25 December 2026 at tt, ss_hot, ss_cold and ff_cold, and from ``make logic-test`` and
-``make reset-test`` in the same run. Every bench that holds the comparator array simulates the netlist
+The figures below come from ``.ci/run`` on a clean clone of commit 773ea1d (signoff 1.6c), run on
+25 December 2026 at tt, ss_hot, ss_cold and ff_cold, with the ``logic``, ``reset``, ``model`` and
+``flow`` benches and the faults group in the same run. Every bench that holds the comparator array simulates the netlist
 that signoff extracts from the drawn array. The ``headroom``, ``ratio`` and ``mux_ron`` benches hold
 their blocks as schematics. ``make crossings`` and ``make ground`` were run outside CI on the tree of
 commit 54ee212 and are recorded in ``doc/crossings.rst``.
@@ -225,7 +225,11 @@ R4 and D6
   rose from the 2.3 to 3.6 mV ns of the first comparator.
 
 R5
-  ``make logic-test`` case 2, the turn-back at eight clock phases: all strobes in order.
+  The ``logic`` bench, with the model as its analog side, checks 1132 strobes and counts with no
+  failure, among them the turn-back from 1.18 V to 1.02 V at eight clock phases (rows
+  ``logic_failures`` and ``logic_checked``, met). The long droop records of the ``model`` bench run
+  10,010 true crossings through the model and the logic at each corner's tables with no strobe error
+  and no overflow (row ``records``, met).
 
 R6
   Offset bench, 50 fixed-seed samples at tt on the extracted array: 3.64 mV at the comparator input and
@@ -235,16 +239,29 @@ R7 and D5
   NBIAS moves 0.35 to 0.60 mV in the dispersion steps (row ``nbias_kick``, met), against 8.1 to 9.7 mV
   before each tail had its own filter.
 
+R8
+  The model matches the transistors' dispersion within 3.3 ps at every corner (1.3 ps at tt, locked row
+  ``model_agreement``, met) and each step delay within 5.6 ps, but on the droop-slope ramp it fires 0.1
+  to 0.8 ns late (``ramp_error_ps`` 399 to 777 ps). The integral from the crossing misses the first
+  stage's own movement before a slow ramp crosses, as ``doc/blocks/model.rst`` shows with x of
+  comparator 3. The fix of the plan is in place and the figure is printed; no row holds it.
+
 R9 and R10
-  Blanking bench, zero strobes at every corner (row ``blanking``); the reset test gives no unknown output.
+  Blanking bench, zero strobes at every corner (row ``blanking``); the reset test gives no unknown
+  output. BIAS_OK rises 350 to 423 ns into the run, so the settle blank ends by about 1.46 us and the
+  first TEST_EN pulse, at 1.6 us, meets an open logic at every corner.
 
 R11 and R16
   The block's follower gate on d, patched into ``circuits/vdcb.sp`` and the layout script and redrawn,
   raises the extracted dispersion from 252 to 394 ps at tt and from 221 to 458 ps at ff_cold. The
   locked ``dispersion`` row still fails at the 1.08 V corners, and signoff cannot catch a fault with a
   row that fails without it, so the fault is aimed at the project row ``dispersion_held`` (the same
-  figure at tt and ff_cold, at most 300 ps). The pair finger wired across in the layout script fails LVS
-  in the array's configuration. Both faults are caught. The model's fault comes with the model.
+  figure at tt and ff_cold, at most 300 ps). The second stage's replica sink drawn as wide as its sink,
+  in ``circuits/comparator_core.sp`` and the layout script, raises the model's dispersion, rebuilt from
+  the faulty extracted array, from 253 to 647 ps at tt and from 221 to 505 ps at ff_cold, caught by
+  ``model_dispersion_held``. The encoder whose read index steps by two gives 115 failures in the
+  ``logic`` bench. The pair finger wired across in the layout script fails LVS in the array's
+  configuration. All four faults are caught.
 
 D1 and D7
   Extracted dispersion 252 ps at tt, 365 ps at ss_hot, 430 ps at ss_cold and 221 ps at ff_cold (row
@@ -279,4 +296,4 @@ C1
   Thresholds bench: the worst threshold error is 3.03 mV at ff_cold (row ``threshold_error``, met).
 
 C2
-  Blanking bench as for R9, and ``make logic-test`` case 3: zero strobes.
+  Blanking bench as for R9, and the ``logic`` bench's late-bias case: zero strobes.

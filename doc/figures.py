@@ -59,6 +59,8 @@ def delay_curves(run, label, out):
             axes.plot(overdrives, mean, style, marker="o", markersize=3, color=COLOURS[corner],
                       label=f"{corner} {edge}")
     axes.set_xscale("log")
+    axes.set_xticks([14, 20, 30, 50, 100, 200], ["14", "20", "30", "50", "100", "200"])
+    axes.minorticks_off()
     axes.set_xlabel("overdrive at the comparator input (mV)")
     axes.set_ylabel("delay to THERMk at VDDA/2 (ns)")
     axes.set_title("Extracted array, mean of TAP0, TAP3 and TAP7", fontsize=10)

@@ -97,6 +97,57 @@ comparator 3, in its run folder.
    * - records_failures, records_crossings
      - strobe errors and true crossings in the long droop records
 
+Results
+-------
+
+From ``.ci/run`` on a clean clone of commit 773ea1d, 25 December 2026. The tables came from the
+extracted array at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_disp_ps
+     - transistor_disp_ps
+     - model_error_ps
+     - point_error_ps
+     - ramp_error_ps
+     - records_failures
+   * - tt
+     - 252.9
+     - 251.6
+     - 1.3
+     - 2.4
+     - 650
+     - 0 of 10,010 crossings
+   * - ss_hot
+     - 367.9
+     - 366.1
+     - 1.8
+     - 3.1
+     - 487
+     - 0 of 10,010
+   * - ss_cold
+     - 435.0
+     - 431.7
+     - 3.3
+     - 5.6
+     - 399
+     - 0 of 10,010
+   * - ff_cold
+     - 221.1
+     - 221.2
+     - 0.1
+     - 2.7
+     - 777
+     - 0 of 10,010
+
+The specification holds the model's agreement to 30 ps at tt. The project's rows hold the model's
+dispersion to 300 ps at every corner (``model_dispersion``, open at ss_hot and ss_cold with the
+transistors) and at tt and ff_cold (``model_dispersion_held``). With the second stage's replica sink
+drawn as wide as its sink, the planted fault ``replica_sink_width``, the model's dispersion rises to
+647 ps at tt and 505 ps at ff_cold, and the held row catches it.
+
 Long droop records
 ------------------
 
@@ -111,10 +162,11 @@ Limits
 ------
 
 The model fires late on slow ramps. At the droop slope and tt it is 0.12 to 0.23 ns behind the
-transistors on falling crossings and 0.57 to 0.65 ns on rising ones (``ramp_error_ps``, from
-``signoff sim signoff/droop_monitor.toml model --corner tt`` at commit b0ae87b). The integral starts at the crossing, but on a slow
+transistors on falling crossings and 0.57 to 0.65 ns on rising ones, and ``ramp_error_ps`` is 399 to
+777 ps over the four corners (``.ci/run`` on a clean clone of commit 773ea1d). The integral starts at the crossing, but on a slow
 ramp the first stage's output x has already moved most of the way to the trip before the input crosses.
-In the model bench at tt, x of comparator 3 is 8 mV (falling) and 23 mV (rising) from d as the ramp
+In the model bench at tt (``signoff sim signoff/droop_monitor.toml model --corner tt`` at commit
+7286a22), x of comparator 3 is 8 mV (falling) and 23 mV (rising) from d as the ramp
 crosses TAP3, against 200 and 244 mV at rest before a step from 100 mV away, which is what the table
 holds. Droop records therefore carry the right order and level of every strobe, and their times are
 late by up to that amount.

@@ -1,0 +1,486 @@
+Droop monitor datasheet
+=======================
+
+The droop monitor watches the core rail of an accelerator die in IHP SG13G2 and reports every crossing
+of eight fixed thresholds, 40 mV apart from 0.96 V to 1.24 V. It gives you two views of each crossing.
+The eight thermometer lines THERM0 to THERM7 switch within a nanosecond of the crossing and
+are meant for your time-to-digital converter (TDC), which stamps them directly. Beside them, the
+synchronous logic turns the lines into one strobe per crossing with a 3-bit level code and a direction
+bit, on your 250 MHz clock, and in test mode it counts crossings per level.
+
+The main figure is the spread of the comparators' delay over overdrive (dispersion), because every
+picosecond of it is timing error in your droop records.
+
+.. code-block:: text
+
+   RAIL --10 ohm--> divider --> input_mux --CMP_IN--+--> comparator 0 --THERM0--+--> your TDC
+                        PAD --> ^                   +--> comparator 1 --THERM1--+
+                    MUX_SEL ----+                   :         ...               +--> droop_logic --> STROBE, CODE, DIR, OVERFLOW
+   REFT, REFB --> ladder --> TAP0..TAP7, one to each comparator                 |    TEST_EN, CLK, RST_N, COUNT_ADDR --> COUNT_DATA
+   IBIAS 20 uA --> bias_mirror --> NBIAS, BIAS_OK ------------------------------+
+
+How it works
+------------
+
+A resistive divider scales the rail by 2/3, and a transmission-gate mux passes it, or the analog test
+pad in test mode, to the eight comparators as CMP_IN. A resistor ladder between REFB (0.640 V) and
+REFT (0.827 V) gives comparator k its threshold, TAPk = 0.640 V + 26.67 mV k, which is the rail
+threshold 0.96 V + 40 mV k. THERMk is high while the rail is above threshold k.
+
+Each comparator is a continuous-time two-stage design with an NMOS input pair, a PMOS mirror load, a
+PMOS common-source second stage and a tapered output buffer. A variable driving-current block lifts
+the first-stage output towards the trip while it is far from it, and gives nothing at the trip, so a
+small overdrive does not start from far away and the delay spreads less over overdrive.
+
+The logic samples the lines through two-flop synchronisers. Each clock, every line that changed
+becomes an event (level and direction), queued in level order in a 16-entry queue, and one event
+leaves the queue per clock as one strobe. A droop through all eight thresholds therefore gives codes
+7 down to 0 with DIR low, and the recovery 0 up to 7 with DIR high.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA, VSSA
+     - supply
+     - analog supply, 1.08 to 1.32 V, and ground
+   * - RAIL
+     - input
+     - the monitored rail, 0.92 to 1.26 V
+   * - PAD
+     - input
+     - analog test input, 0.60 to 0.87 V, selected by MUX_SEL
+   * - REFT, REFB
+     - input
+     - ladder references, 0.82667 V and 0.64000 V
+   * - IBIAS
+     - input
+     - bias current, 20 uA into the array (sourced from VDDA)
+   * - THERM0 to THERM7
+     - output
+     - thermometer lines at VDDA levels, each for one TDC input (sg13g2_inv_1) and 30 fF
+   * - BIAS_OK
+     - output
+     - high once the bias mirror carries current; goes to the logic's ``bias_ok``
+   * - clk
+     - input
+     - 250 MHz logic clock
+   * - rst_n
+     - input
+     - active-low reset, asserted asynchronously and released on the clock
+   * - test_en
+     - input
+     - test mode request, synchronised
+   * - count_addr[3:0]
+     - input
+     - counter to read, {code, direction}
+   * - mux_sel
+     - output
+     - registered test mode, to the input mux's MUX_SEL
+   * - strobe
+     - output
+     - high for one clock per crossing
+   * - code[2:0], direction
+     - output
+     - level and direction (1 rising) of the crossing that the strobe reports
+   * - overflow
+     - output
+     - sticky until reset: the event queue lost an event
+   * - count_data[7:0]
+     - output
+     - saturating count of the counter that count_addr selects
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - VDDA
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Junction temperature
+     - -20
+     - 27
+     - 105
+     - C
+   * - RAIL, through at most 10 ohm
+     - 0.92
+     -
+     - 1.26
+     - V
+   * - PAD, through at most 50 ohm
+     - 0.60
+     -
+     - 0.87
+     - V
+   * - REFB
+     -
+     - 0.64000
+     -
+     - V
+   * - REFT
+     -
+     - 0.82667
+     -
+     - V
+   * - IBIAS
+     -
+     - 20
+     -
+     - uA
+   * - clk
+     -
+     - 250
+     -
+     - MHz
+
+The references must be stiff. Every bench feeds them through 5 ohm, and the ladder draws about 107 uA
+from them. A source resistance of 50 ohm moves the end thresholds by about 5 mV.
+
+Electrical characteristics
+--------------------------
+
+The figures come from ``.ci/run`` on a clean clone of commit 773ea1d, run on 25 December 2026 at the
+four corners below, unless a row names another run. Min, typical and max are over the corners, and
+typical is tt. The source column says what was simulated: "extracted" is the comparator array's
+netlist as extracted from its drawn layout (wiring capacitance), with the divider, mux and ladder as
+schematics, "schematic" is a bench that holds its block as a schematic, "model" is the real-number
+model, and "RTL" and "routed" are the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDDA
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - slow
+     - 1.08 V
+     - 105 C
+     - worst case
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -20 C
+     - worst case
+   * - ff_cold
+     - fast
+     - 1.32 V
+     - -20 C
+     - best case
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 8 14 14
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+     - Source
+     - Limit
+   * - Delay dispersion, 20 to 200 mV overdrive, both edges, TAP0 to TAP7
+     - 221
+     - 252
+     - 430
+     - ps
+     - extracted
+     - 300 (missed at ss_hot, ss_cold)
+   * - Mean delay at 20 mV overdrive
+     - 0.42
+     - 0.56
+     - 0.77
+     - ns
+     - extracted
+     - 1.5
+   * - Dispersion against the comparator without the block (stretch)
+     - 0.56
+     - 0.76
+     - 1.04
+     -
+     - schematic
+     - 0.4 (missed)
+   * - Offset sigma at the comparator input, 50 samples at tt
+     -
+     - 3.64
+     -
+     - mV
+     - extracted
+     - 6
+   * - Threshold sigma referred to the rail, 50 samples at tt
+     -
+     - 5.62
+     -
+     - mV
+     - extracted
+     - 9
+   * - Rail threshold error, all eight levels, no mismatch
+     - 1.66
+     - 2.18
+     - 3.03
+     - mV
+     - extracted
+     - 5
+   * - Trip error at TAP0, TAP3, TAP7, no mismatch
+     - 0.64
+     - 0.92
+     - 1.43
+     - mV
+     - extracted
+     - 2
+   * - Analog supply power, droop bench
+     -
+     - 1.70
+     -
+     - mW
+     - extracted
+     - 2.0
+   * - Current from RAIL at 1.26 V
+     - 70.1
+     - 78.2
+     - 87.3
+     - uA
+     - extracted
+     - 100
+   * - Mux on-resistance, 0.60 to 0.87 V
+     - 0.58
+     - 0.88
+     - 2.79
+     - kohm
+     - schematic
+     - 3
+   * - NBIAS disturbance, every comparator switching
+     - 0.35
+     - 0.47
+     - 0.60
+     - mV
+     - extracted
+     - 1
+   * - TAP3 disturbance integral, 2 ns after a step
+     - 4.71
+     - 5.81
+     - 6.80
+     - mV ns
+     - extracted
+     - 0.3 (missed)
+   * - Droop 1.26 V to 0.92 V and back in 40 ns each way: strobe errors
+     - 0
+     - 0
+     - 0
+     -
+     - extracted
+     - 0
+   * - Test-mode triangle on PAD: counters that read one
+     - 16
+     - 16
+     - 16
+     -
+     - extracted
+     - 16
+   * - Strobes while IBIAS ramps up and during 2 ns test_en pulses
+     - 0
+     - 0
+     - 0
+     -
+     - extracted
+     - 0
+   * - Model dispersion on the same points
+     - 221
+     - 253
+     - 435
+     - ps
+     - model
+     - 300 (missed at ss_hot, ss_cold)
+   * - Model against transistors, dispersion difference
+     - 0.07
+     - 1.29
+     - 3.33
+     - ps
+     - model
+     - 30 at tt
+   * - Long droop records: strobe errors in 10,010 crossings
+     - 0
+     - 0
+     - 0
+     -
+     - model, RTL
+     - 0
+   * - Logic bench failures, 1132 strobes and counts checked
+     -
+     - 0
+     -
+     -
+     - model, RTL
+     - 0
+   * - Logic setup slack at 250 MHz, slow and fast, 5 % derate
+     -
+     - 0.271
+     -
+     - ns
+     - routed
+     - 0
+   * - Logic hold slack, slow and fast, 5 % derate
+     -
+     - 0.106
+     -
+     - ns
+     - routed
+     - 0
+   * - Comparator array area with bias mirror and decoupling
+     -
+     - 10,418
+     -
+     - um²
+     - layout
+     - 12,000
+
+The logic's standard cells take 48,709 um² at 51 % utilisation after the routed flow, with no route
+violation.
+
+Comparator delay
+----------------
+
+.. image:: datasheet_delay.png
+   :alt: Delay from the input crossing the tap to THERMk at half supply against overdrive, rising and falling, at the four corners
+
+The delay is measured from CMP_IN crossing the tap's voltage to THERMk crossing VDDA/2, for steps with
+a 30 ps edge from 100 mV on the far side, and it is the mean over TAP0, TAP3 and TAP7 (``model`` bench,
+extracted array). Over 20 to 200 mV of overdrive the delay spreads by 221 ps at ff_cold and 252 ps at
+tt, within the specification's 300 ps, but by 365 ps at ss_hot and 430 ps at ss_cold. At 1.08 V the
+first stage's output rests some 250 to 440 mV from the trip and the output buffer is slow on the
+second stage's small-overdrive edge. At a 1.08 V supply, expect up to 430 ps of delay spread in your
+droop records.
+
+Droop response
+--------------
+
+.. image:: datasheet_droop.png
+   :alt: Rail droop from 1.26 V to 0.92 V and back, the eight thermometer lines, and the sixteen strobes with their codes
+
+A droop from 1.26 V to 0.92 V in 40 ns and back in 40 ns at tt (``droop`` bench, extracted array, with
+the logic in co-simulation). The lines fall from THERM7 to THERM0 and rise back in order, and the
+logic gives codes 7 down to 0 with direction 0, then 0 up to 7 with direction 1. Each strobe is marked
+at the clock edge that samples it.
+
+Start-up and reset
+------------------
+
+After rst_n is released, and again whenever bias_ok falls, the logic ignores the lines for 256 clocks
+(1.02 us at 250 MHz) once bias_ok has been seen high, so the comparators can settle. BIAS_OK comes from
+a replica of the tail sink in the bias mirror, so a late or slowly ramping IBIAS holds the logic blank
+until the comparators have current. While the logic is blank no event is queued, the queue is
+cleared and no strobe appears. Reset clears the counters and the overflow flag.
+
+Strobe, code and direction
+--------------------------
+
+The logic samples the lines on every rising clock edge through two flip-flops and compares them with
+the previous sample. Every line that changed between two samples becomes an event. Events that appear
+on the same clock are queued in level order, highest first for falling lines and lowest first for
+rising ones, so a droop that crosses several thresholds within one clock still gives its strobes in
+level order.
+
+One event leaves the queue per clock. strobe is then high for exactly one clock, and code and
+direction hold the event's level and direction from the same edge until the next strobe. All three
+change just after a rising clock edge, so sample them on the next one. The first strobe of a crossing appears three
+to four clocks after the line changes (two synchroniser flops, the change detection and the output
+register), and each event ahead of it in the queue adds one clock.
+
+The queue holds 16 entries. If events arrive faster than one a clock for long enough to fill it, the
+event that does not fit is lost and overflow goes high and stays high until reset. A line pulse
+shorter than the synchronisers can see gives no strobe at all, never a wrong one. A pulse that is
+seen gives a pair of strobes, the crossing and its return.
+
+For eight clocks after mux_sel changes the logic is blank as well, because the input mux disturbs the
+lines while it switches.
+
+Test mode and counter readback
+------------------------------
+
+Raise test_en to enter test mode. The logic synchronises it and drives mux_sel high from its own
+register, so the comparators see PAD in place of the divided rail, and it clears all sixteen
+counters on entry. In test mode every strobe increments the counter of its {code, direction}. The
+counters saturate at 255.
+
+To read a counter, put {code, direction} on count_addr (count_addr[0] is the direction, 1 for a rising
+crossing) and hold it for at least one clock. count_data shows the counter on the next rising edge.
+count_addr is not synchronised, so it must not change in the clock before you read. Leaving test mode
+keeps the counts until the next entry.
+
+A triangle of 0.60 to 0.87 V on PAD crosses every pad threshold once each way, so each of the sixteen
+counters reads one.
+
+Offset
+------
+
+.. image:: datasheet_offset.png
+   :alt: Histogram of the offset at threshold 3 of 50 mismatch samples, at the comparator and referred to the rail
+
+Fifty fixed-seed mismatch samples at tt (``offset`` bench), at threshold 3: 3.64 mV sigma at the
+comparator input and 5.62 mV referred to the rail, through the divider, mux, ladder and comparator.
+
+Note the margins at the ends of the range. A 1.26 V rail is only 20 mV above threshold 7 (13.3 mV at
+the comparator). That is 3.6 sigma of the rail-referred offset, and about 3.0 sigma once the
+systematic threshold error of up to 3 mV is taken off, so roughly one part in a thousand leaves THERM7
+low while the rail rests at 1.26 V. At 0.92 V the rail is 40 mV below threshold 0, which leaves more
+margin. If your rail rests at the top of the range, expect THERM7 to stay low on such parts, so that a
+droop from there starts with code 6.
+
+Using the model
+---------------
+
+``model/droop_frontend_model.sv`` is a timed real-number model of the front end for your own
+SystemVerilog simulations (Icarus). It takes RAIL and PAD as reals in volts and mux_sel, and drives the
+eight lines. Each comparator fires from a table of delays against overdrive, tap and edge, which the
+``model`` bench characterises on the extracted array at each corner. ``model/tables/tt.tbl`` is the
+table at tt. Give the table as the ``TABLE`` parameter or as ``+table=PATH``. The firing rule and the
+model's limits are in ``doc/blocks/model.rst``. Note that the model fires late on slow ramps.
+
+Layout
+------
+
+.. image:: blocks/comparator_array.png
+   :alt: The drawn comparator array
+
+The comparator array is drawn by ``layout/comparator_array.py``: eight comparator slices at one pitch,
+four on each side of the bias mirror, with the input pairs in common centroid. It measures 311.0 by
+33.5 um (10,418 um²), passes the PDK's DRC deck and matches its netlist in LVS (configuration
+``comparator_array``, same CI run). The taps enter from the bottom edge and the thermometer lines leave
+from the top. ``doc/blocks/comparator_array.rst`` describes the floorplan.
+
+Limits found
+------------
+
+* Dispersion misses the 300 ps limit at the 1.08 V corners (365 ps at ss_hot, 430 ps at ss_cold). Five
+  design attempts are recorded in ``doc/failures/comparator_dispersion.rst``.
+* The kick that the switching comparators put on the taps is 4.7 to 6.8 mV ns on TAP3, against a
+  budget of 0.3 mV ns. A crossing within a few nanoseconds of another level's crossing sees its
+  threshold moved by up to about 4 mV for a nanosecond or two.
+* Several comparators run with devices out of saturation at the slow corners (pair, mirror and tail
+  headroom rows). They still switch at every corner, and their delays are in the figures above.
+* Power at fast devices, 1.32 V and -20 C with slow passives is 2.10 mW (``make crossings``, recorded
+  in ``doc/crossings.rst``); the power figure above is at tt.
+* The mux on-resistance at ss_cold is 2.79 kohm, 7 % under its 3 kohm budget.
+* The model fires 0.1 to 0.8 ns late on slow ramps (``doc/blocks/model.rst``); its step delays agree
+  with the transistors within 6 ps.
