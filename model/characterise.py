@@ -259,7 +259,8 @@ def run_records(folder, table):
         name, equals, value = line.partition(" = ")
         if equals and name.startswith("records_"):
             figures[name.strip()] = float(value)
-    if result.returncode != 0 or "records_failures" not in figures or "records_crossings" not in figures:
+    wanted = ("records_failures", "records_crossings", "records_strobes", "records_excused_pairs")
+    if result.returncode != 0 or any(name not in figures for name in wanted):
         fail(f"the droop records did not finish, see {folder / 'records.log'}")
     return figures
 
@@ -351,6 +352,8 @@ def main():
         "ramp_error_ps": ramp_error * 1e12,
         "records_failures": records["records_failures"],
         "records_crossings": records["records_crossings"],
+        "records_strobes": records["records_strobes"],
+        "records_excused_pairs": records["records_excused_pairs"],
     }
     for name, value in figures.items():
         if not np.isfinite(value):

@@ -51,15 +51,16 @@ if [ "$status" -ne 0 ]; then
   exit 1
 fi
 
-# Require the three figures at the end, so that a crash or a cut-off run never
+# Require the figures at the end, so that a crash or a cut-off run never
 # passes. The figures themselves are judged by the caller.
 if ! tail -n 3 "$log" | head -n 1 | grep -Eq '^records_failures = [0-9]+$' ||
    ! tail -n 2 "$log" | head -n 1 | grep -Eq '^records_crossings = [0-9]+$' ||
    ! tail -n 1 "$log" | grep -Eq '^records_strobes = [0-9]+$'; then
-  echo "droop_records: the log does not end with the three records figures" >&2
+  echo "droop_records: the log does not end with the records figures" >&2
   exit 1
 fi
-if [ "$(grep -Ec '^[A-Za-z_][A-Za-z0-9_]* = ' "$log")" -ne 3 ]; then
+if ! tail -n 4 "$log" | head -n 1 | grep -Eq '^records_excused_pairs = [0-9]+$' ||
+   [ "$(grep -Ec '^[A-Za-z_][A-Za-z0-9_]* = ' "$log")" -ne 4 ]; then
   echo "droop_records: unexpected figure lines in $log" >&2
   exit 1
 fi

@@ -192,6 +192,7 @@ module droop_records_tb;
     check.item(overflow_episode == 0, "overflow never rose");
     $display("droop records: %0d episodes, %0d clocks simulated, %0d crossing pairs inside the window without strobes",
              episodes, clocks, check.dropped_pairs);
+    $display("records_excused_pairs = %0d", check.dropped_pairs);
     $display("records_failures = %0d", check.failures);
     $display("records_crossings = %0d", check.crossings);
     $display("records_strobes = %0d", check.strobes);

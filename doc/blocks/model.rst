@@ -96,6 +96,9 @@ comparator 3, in its run folder.
      - largest difference of model and transistor delay at the 16 ramp crossings
    * - records_failures, records_crossings
      - strobe errors and true crossings in the long droop records
+   * - records_strobes, records_excused_pairs
+     - strobes checked in the records, and pairs of crossings that went without strobes because they lay
+       inside the synchronisers' window
 
 Results
 -------
@@ -156,7 +159,10 @@ least 10,000 true threshold crossings have passed. Droops end on a threshold, be
 below 0.92 V, with slopes of 2 to 20 mV/ns at the rail, rests of 20 to 200 ns and 4 to 8 mV of ripple
 near 100 MHz. ``tb/strobe_checker.sv`` predicts the strobes from the rail's true crossings and compares
 them in order. A crossing may go without a strobe only with the next crossing of its level, less than
-5 ns later, since the synchronisers sample every 4 ns. The overflow flag must never rise.
+5 ns later, since the synchronisers sample every 4 ns. The overflow flag must never rise. With seed
+20261225 and the tt table, 6072 strobes are checked, and 1969 pairs of crossings (3938 of the 10,010)
+are ripple across a threshold that came and went inside the window (``bash tb/droop_records.sh
+model/tables/tt.tbl 20261225 OUTDIR``, the model bench's own call at tt).
 
 Limits
 ------
