@@ -159,10 +159,10 @@ least 10,000 true threshold crossings have passed. Droops end on a threshold, be
 below 0.92 V, with slopes of 2 to 20 mV/ns at the rail, rests of 20 to 200 ns and 4 to 8 mV of ripple
 near 100 MHz. ``tb/strobe_checker.sv`` predicts the strobes from the rail's true crossings and compares
 them in order. A crossing may go without a strobe only with the next crossing of its level, less than
-5 ns later, since the synchronisers sample every 4 ns. The overflow flag must never rise. With seed
-20261225 and the tt table, 6072 strobes are checked, and 1969 pairs of crossings (3938 of the 10,010)
-are ripple across a threshold that came and went inside the window (``bash tb/droop_records.sh
-model/tables/tt.tbl 20261225 OUTDIR``, the model bench's own call at tt).
+5 ns later, since the synchronisers sample every 4 ns. The overflow flag must never rise. In the
+``.ci/run`` of commit 69e1519 (seed 20261225, each corner's table), 5124 to 6648 strobes were checked,
+and 1681 to 2443 pairs of crossings, a third to a half of the 10,010, were a crossing and its return
+less than 5 ns apart that gave no strobe (``records_excused_pairs``).
 
 Limits
 ------

@@ -12,7 +12,7 @@ IBIAS (20 uA) --> bias_mirror --NBIAS--> tail and second-stage sinks, BIAS_OK   
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 773ea1d (signoff 1.6c), run on 25 December 2026 at the four corners tt, ss_hot, ss_cold and ff_cold, in 15.7 minutes on 8 cores. The comparator array is simulated from the netlist that signoff extracts from its drawn layout (capacitance only). The ladder, divider, mux and the TDC inverters of the benches are still schematics, so signoff marks those rows "on the schematic"; the Netlist column below says "extracted" where the bench holds the extracted array. Rows marked schematic come from benches that hold the comparators as schematics (`headroom`, `ratio`), "model" from the real-number model, and "RTL" and "routed" from the logic. Both configurations ended without a failure outside the pending list: `comparator_array` SIGNOFF PASS and `droop_monitor` SIGNOFF OPEN.
+Figures from `.ci/run` on a clean clone of commit 773ea1d (signoff 1.6c), run on 25 December 2026 at the four corners tt, ss_hot, ss_cold and ff_cold, in 15.7 minutes on 8 cores. A second run on commit 69e1519, which adds only the records' strobe counts and documents, ended the same way in 21.2 minutes. The comparator array is simulated from the netlist that signoff extracts from its drawn layout (capacitance only). The ladder, divider, mux and the TDC inverters of the benches are still schematics, so signoff marks those rows "on the schematic"; the Netlist column below says "extracted" where the bench holds the extracted array. Rows marked schematic come from benches that hold the comparators as schematics (`headroom`, `ratio`), "model" from the real-number model, and "RTL" and "routed" from the logic. Both configurations ended without a failure outside the pending list: `comparator_array` SIGNOFF PASS and `droop_monitor` SIGNOFF OPEN.
 
 | Row | Limit | Worst figure (corner) | Range over corners | Netlist | State |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ make setup sim BENCH=droop CORNER=tt
 make setup test
 ```
 
-`bash .ci/run` runs everything that CI runs, about 16 minutes on 8 cores.
+`bash .ci/run` runs everything that CI runs, in 16 to 21 minutes on 8 cores.
 
 ## Using it
 
