@@ -21,7 +21,6 @@ from measure.waves import read_waves  # noqa: E402
 
 GRID_MV = (14, 25, 40, 70, 140, 220)
 POINTS_MV = dispersion_steps.OVERDRIVES_MV
-TAPS = dispersion_steps.TAPS
 REST_MV = dispersion_steps.REST_MV
 REST_NS = dispersion_steps.REST_NS
 HOLD_NS = dispersion_steps.HOLD_NS
@@ -53,32 +52,16 @@ def fail(message):
     sys.exit(1)
 
 
-def tap_voltage(k):
-    return dispersion_steps.tap_voltage(k)
+tap_voltage = dispersion_steps.tap_voltage
 
 
 # Stimuli
 
-def step_sequence(overdrives, start_ns=0.0):
+def step_sequence(overdrives):
     """PWL points and steps of the dispersion bench's sequence at the given overdrives."""
-    points, steps = [], []
-    time_ns = start_ns
-    for tap in TAPS:
-        for edge in ("rise", "fall"):
-            for overdrive in overdrives:
-                sense = 1 if edge == "rise" else -1
-                rest = tap_voltage(tap) - sense * REST_MV * 1e-3
-                target = tap_voltage(tap) + sense * overdrive * 1e-3
-                points.append((time_ns, rest))
-                time_ns += REST_NS
-                points.append((time_ns, rest))
-                steps.append(Step(round(time_ns, 6), tap, edge, float(overdrive)))
-                time_ns += EDGE_NS
-                points.append((time_ns, target))
-                time_ns += HOLD_NS
-                points.append((time_ns, target))
-                time_ns += EDGE_NS
-    return points, steps, time_ns
+    points, schedule, end_ns = dispersion_steps.build(overdrives)
+    steps = [Step(round(time_ns, 6), tap, edge, float(overdrive)) for time_ns, tap, edge, overdrive in schedule]
+    return points, steps, end_ns
 
 
 def ramp_sequence(start_ns):

@@ -141,11 +141,6 @@ module comparator_model #(
     return charge[sense][points - 1];
   endfunction
 
-  // Step delay d(V) = t0 + K(V) / V, for reports
-  function automatic real step_delay(int sense, real overdrive);
-    return t0[sense] + charge_needed(sense, overdrive) / overdrive;
-  endfunction
-
   // Firing state
   // The integral runs while the input is past the threshold on the side
   // that flips the output, and restarts whenever it turns back.

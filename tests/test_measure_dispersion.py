@@ -298,16 +298,22 @@ def test_command_fails_without_figures(tmp_path, case):
     assert "error:" in result.stderr
 
 
-def test_ramp_crossing_needs_its_limit(tmp_path):
-    print("a slow input crosses 1.5 ns after the step: refused as a step, taken as a ramp")
+
+def slow_ramp_waves(tmp_path, switch):
+    """Waves of a rising input that crosses TAP3 1.5 ns after the step at 10 ns, with THERM3 switching at switch."""
     columns = synthesize([(10.0, 3, "rise", 20, 0.7)])
     time = columns["time"]
     level = TAPS[3]
     ramp = [(0.0, level - REST), (10e-9, level - REST), (11.5e-9, level), (13e-9, level + REST)]
     columns["v(cmp_in)"] = np.interp(time, [t for t, _ in ramp], [v for _, v in ramp])
-    line = [(0.0, 0.0), (12.2e-9 - 15e-12, 0.0), (12.2e-9 + 15e-12, VDDA), (time[-1], VDDA)]
+    line = [(0.0, 0.0), (switch - 15e-12, 0.0), (switch + 15e-12, VDDA), (time[-1], VDDA)]
     columns["therm3"] = np.interp(time, [t for t, _ in line], [v for _, v in line])
-    waves = read_waves(write_waves(tmp_path / "waves.txt", columns))
+    return read_waves(write_waves(tmp_path / "waves.txt", columns))
+
+
+def test_ramp_crossing_needs_its_limit(tmp_path):
+    print("a slow input crosses 1.5 ns after the step: refused as a step, taken as a ramp")
+    waves = slow_ramp_waves(tmp_path, 12.2e-9)
     step = Step(10.0, 3, "rise", 20.0)
     with pytest.raises(MeasureError, match="does not cross"):
         measure_steps(waves, [step], VDDA)
@@ -317,14 +323,7 @@ def test_ramp_crossing_needs_its_limit(tmp_path):
 
 def test_early_switching_only_on_request(tmp_path):
     print("a line that switches 0.2 ns before the ramp crosses: refused, or -0.2 ns when early is allowed")
-    columns = synthesize([(10.0, 3, "rise", 20, 0.7)])
-    time = columns["time"]
-    level = TAPS[3]
-    ramp = [(0.0, level - REST), (10e-9, level - REST), (11.5e-9, level), (13e-9, level + REST)]
-    columns["v(cmp_in)"] = np.interp(time, [t for t, _ in ramp], [v for _, v in ramp])
-    line = [(0.0, 0.0), (11.3e-9 - 15e-12, 0.0), (11.3e-9 + 15e-12, VDDA), (time[-1], VDDA)]
-    columns["therm3"] = np.interp(time, [t for t, _ in line], [v for _, v in line])
-    waves = read_waves(write_waves(tmp_path / "waves.txt", columns))
+    waves = slow_ramp_waves(tmp_path, 11.3e-9)
     step = Step(10.0, 3, "rise", 20.0)
     with pytest.raises(MeasureError, match="before cmp_in crosses"):
         measure_steps(waves, [step], VDDA, input_limit=2e-9)
