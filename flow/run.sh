@@ -13,6 +13,13 @@ mkdir -p "$work"
 work=$(cd "$work" && pwd)
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work"/orfs.log "$work"/timing_*.log
 
+# Give the flow's KLayout runs a temporary folder of their own
+# The kit's PCell library writes and deletes a file of fixed name there. The path stays
+# short because Yosys's abc hangs on a long TMPDIR.
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+export TMPDIR=$scratch
+
 # Run the stock flow one stage at a time
 # The flow's own output is long, so it goes to orfs.log and only the stage names are printed.
 start=$(date +%s)
