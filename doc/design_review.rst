@@ -297,3 +297,52 @@ C1
 
 C2
   Blanking bench as for R9, and the ``logic`` bench's late-bias case: zero strobes.
+
+Third round
+-----------
+
+The third round ran the landed design on a clean clone and on held-out droop waveforms. Its finding on
+the dispersion at the 1.08 V corners (365 ps at ss_hot and 430 ps at ss_cold, extracted) came with the
+trials below, each one change to attempt 5 of the comparator dispersion note (Comparator dispersion
+over 250 ps at the slow corners), simulated on the schematic with the ``dispersion`` bench. That
+note's stage split at ss_cold shows where the figure comes from.
+
+Trials
+~~~~~~
+
+.. list-table:: Pooled dispersion of each trial on the schematic (ps)
+   :header-rows: 1
+
+   * - Change to attempt 5
+     - ss_hot
+     - ss_cold
+   * - none
+     - 336
+     - 381
+   * - tail raised to 165 uA (33 units)
+     - 327
+     - 359
+   * - input pair L = 0.15 um
+     - 323
+     - 389
+   * - block trickle doubled, xm4 widened to match
+     - 334
+     - 380
+   * - block trickle four times, xm4 widened to match (x's low rest from 327 to 288 mV at ss_hot)
+     - 335
+     - 378
+   * - first buffer inverter 1.5 times wider
+     - 359
+     - 418
+   * - second stage and its replica 1.5 times wider
+     - 385
+     - 437
+   * - weak keeper on y from the first buffer inverter
+     - 809
+     - 1062
+   * - tail 165 uA, pair L = 0.15 um and trickle four times together (256 to 261 ps at tt)
+     - 311
+     - 366
+   * - the 14 fF from x to the sink's gate taken out
+     - 464
+     - 416
