@@ -189,3 +189,63 @@ corner figures are in the README.
    * - power of the whole front end (droop bench), extracted
      - 1.70 mW
      - 1.8 mW budget, 2.0 mW row
+
+Attempts on the tap kick
+------------------------
+
+When CMP_IN steps across a tap, that comparator's tail follows it and its INN-side devices go from
+moderate inversion to off, so their gate charge leaves through INN into the ladder. In the ``dispersion``
+bench at ss_cold on the extracted array (commit 3556f49, with a 0 V source in series with each tap), a
+comparator that crosses moves 4 to 8 fC into its tap within 0.3 to 0.8 ns of the step. One that does
+not cross still moves 1 to 2 fC, because its tail follows CMP_IN too. A TAP3 step at 200 mV crosses all
+eight comparators, which gives TAP3 a 4.4 mV peak and 6.80 mV ns over the 2 ns window. The row
+``tap_kick`` allows 0.3 mV ns with at most 10 pF of tap decoupling, and the ladder carries 9.3 pF.
+
+Each attempt below changes every comparator the same way and was run with ``signoff sim
+signoff/droop_monitor.toml dispersion --schematic`` on a copy of the tree. The schematic reference is
+381.34 ps and 7.18 mV ns at ss_cold and 255.71 ps and 5.97 mV ns at tt. A change may not raise the
+pooled dispersion at any corner above its best figure (schematic 256, 336, 381 and 227 ps at tt,
+ss_hot, ss_cold and ff_cold).
+
+.. list-table:: Tap kick attempts
+   :header-rows: 1
+
+   * - Change
+     - Corner, netlist
+     - tap3_kick_mvns
+     - disp_ps
+     - Outcome
+   * - 1: 5 fF MIM (1.8 um square) from INN to b2, which swings against the tail once the comparator
+       has switched
+     - tt, ss_hot, ss_cold, ff_cold, schematic
+     - 2.28, 2.90, 2.87, 2.97
+     - 255.86, 334.14, 377.26, 227.22
+     - Not kept. The integral falls by 2.5 times but the row stays about ten times over, and the
+       capacitor is not drawn. At tt the figure is 0.15 ps above the reference run.
+   * - 1, the same capacitors added to the extracted netlist (no routing)
+     - ss_hot, ss_cold, extracted
+     - 2.42, 2.76
+     - 362.09, 426.61
+     - As above. The extracted array without them gives 6.80 mV ns and 430.11 ps at ss_cold.
+   * - 2: input pair at 20 um by 0.15 um a side (3.0 um2), for less channel charge at the same area
+     - ss_cold, schematic
+     - 8.07
+     - 394.00
+     - Rejected. Both the kick and the dispersion rise.
+   * - 3: 200 fF MIM from each tail to ground, so that the tail lags CMP_IN
+     - ss_cold, schematic
+     - 6.99
+     - 440.94
+     - Rejected. The kick barely moves and the dispersion rises by 60 ps.
+
+NBIAS moved at most 0.82 mV in every run (row ``nbias_kick``, 1 mV). None of the changes alters the
+pair's area below 3 um2 a device or adds a DC path at INN, so the offset and trip rows are not
+affected. They were not rerun.
+
+The neutralising capacitor of attempt 1 leaves the 4.3 to 4.5 mV peak where it was. Most of the
+charge arrives in the first 0.3 ns, while b2 switches 0.35 to 0.8 ns after the step, so the capacitor
+only shortens the disturbance. It also cannot
+cancel the charge of comparators that do not cross. No node inside the comparator swings against the
+tail at the time of the step, so the kick cannot be cancelled there in time. The remaining means are
+a smaller net charge per comparator or a lower tap impedance, and the ladder current and the
+decoupling are both at their budgets. The row is therefore missed after three attempts.
