@@ -54,7 +54,7 @@ cline7 out7 0 30f
 * tail sink replica held at 0.3 V
 * Copy xm5 of comparator_core here whenever it changes. The control section compares the two
 * devices' geometry and prints no tail figure while they differ.
-xsaturated nsaturated nbias 0 0 sg13_lv_nmos w=120u l=1u ng=30 as=21.8p ad=20.4p ps=139u pd=130u
+xsaturated nsaturated nbias 0 0 sg13_lv_nmos w=120u l=1.5u ng=30 as=21.8p ad=20.4p ps=139u pd=130u
 vsaturated nsaturated 0 0.3
 
 .control

@@ -15,9 +15,10 @@ xm3 d d vdda vdda sg13_lv_pmos w=12u l=0.32u ng=6 as=2.72p ad=2.04p ps=18.7u pd=
 xm4 x d vdda vdda sg13_lv_pmos w=12.12u l=0.32u ng=6 as=2.75p ad=2.06p ps=18.9u pd=14.1u
 
 * tail, 30 units of the bias diode (150 uA)
-* The 110 kohm filter keeps the tail's gate-drain kick off the shared NBIAS.
+* The 110 kohm filter keeps the tail's gate-drain kick off the shared NBIAS. The 1.5 um
+* length flattens the sink against its drain, which moves with the tap and each step.
 xrnb nbias nbl vssa rppd w=0.5u l=360u
-xm5 tail nbl vssa vssa sg13_lv_nmos w=120u l=1u ng=30 as=21.8p ad=20.4p ps=139u pd=130u
+xm5 tail nbl vssa vssa sg13_lv_nmos w=120u l=1.5u ng=30 as=21.8p ad=20.4p ps=139u pd=130u
 
 * second stage, balanced at x = d by its replica
 * Small devices keep x and y light. The 14 fF from x to the sink's gate pushes the
@@ -30,7 +31,8 @@ xm7 y g7 vssa vssa sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcc x g7 cap_cmim w=3u l=3u
 
 * high-side limit on x, in its own well tied to x
-xm13 x y tail x sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* At 1.75 um it holds x low enough for xm4 to stay saturated at ss_hot. Wider loads y.
+xm13 x y tail x sg13_lv_pmos w=1.75u l=0.13u as=0.595p ad=0.595p ps=4.18u pd=4.18u
 
 * output buffer, tapered, first stage small to keep y light
 * The first stage's NMOS is the wider one: its low threshold brings the falling

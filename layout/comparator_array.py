@@ -8,9 +8,9 @@ import klayout.db as db
 CORE_LOW = {
     "xm1a": (8, 0.2, 2), "xm1b": (8, 0.2, 2), "xm2a": (8, 0.2, 2), "xm2b": (8, 0.2, 2),
     "xm3": (12, 0.32, 6), "xm4": (12.12, 0.32, 6),
-    "xrnb": (0.5, 360), "xm5": (120, 1, 30),
+    "xrnb": (0.5, 360), "xm5": (120, 1.5, 30),
     "xm6": (2, 0.13, 1), "xm6r": (1, 0.13, 1), "xm7r": (1, 0.5, 1), "xm7": (2, 0.5, 1),
-    "xcc": (3, 3), "xm13": (1.5, 0.13, 1),
+    "xcc": (3, 3), "xm13": (1.75, 0.13, 1),
     "xi1p": (0.4, 0.13, 1), "xi1n": (0.7, 0.13, 1), "xi2p": (2, 0.13, 1), "xi2n": (1, 0.13, 1),
     "xi3p": (4, 0.13, 1), "xi3n": (2, 0.13, 1),
     "xm10": (0.5, 1, 1), "xm11": (1, 0.5, 1), "xm12": (1.5, 0.4, 1),
@@ -20,7 +20,7 @@ CORE_HIGH = dict(CORE_LOW)
 GROUP_SIZES = [CORE_LOW] * 4 + [CORE_HIGH] * 4
 
 MIRROR = {
-    "xm1": (16, 1, 4), "xc1": (26, 26), "xm2": (4, 1, 1), "xm3": (0.15, 8, 1),
+    "xm1": (16, 1.5, 4), "xc1": (26, 26), "xm2": (4, 1.5, 1), "xm3": (0.15, 8, 1),
     "xm4": (1, 0.13, 1), "xm5": (0.5, 0.13, 1),
 }
 
@@ -54,8 +54,8 @@ MIRROR_WIDTH = 28.6
 SPACE = 0.3
 MIRROR_GAP = 0.25
 FINGER_GAP = 0.36
-TAIL_ROWS = 2
-TAIL_X = 2.6
+TAIL_ROWS = 3
+TAIL_X = 4.0
 STAGE_PITCH = 1.26
 NARROW_PAD = (0.29, 0.5)
 
@@ -366,8 +366,8 @@ def draw_core(cell, size, nbl_x):
     nbl = poly_bar(cell, [top_row], top_row.top + 0.29, contacts=[3.2])
 
     # centre the pair on a grounded tail column, so the tap line runs over ground
-    centre = t1.columns[4]
-    tail_tracks = (t1.columns[1], t1.columns[7])
+    centre = t1.columns[2]
+    tail_tracks = (t1.columns[1], t1.columns[3])
 
     # join the ground bus layers beside the tap line
     for x1, x2 in ((0.3, centre - 0.6), (centre + 0.6, P - 0.3)):
@@ -412,7 +412,7 @@ def draw_core(cell, size, nbl_x):
         strap = gate_strap(cell, device, "bottom")
         box(cell, "Metal1", device.columns[0] - 0.08, strap[2] - 0.11, device.columns[-1] + 0.08, device.bottom + 0.3)
     hwire(cell, "Metal1", 1.6, left_dummy.columns[-1], CMP_IN_Y, 0.22)
-    ground_x = top_row.columns[8]
+    ground_x = min(top_row.columns[::2], key=lambda x: abs(x - right_dummy.columns[-1]))
     jumper(cell, right_dummy.columns[-1], CMP_IN_Y, ground_x, top_row.top - 0.1)
 
     # bring the tail up on short Metal2 risers
@@ -496,10 +496,10 @@ def draw_core(cell, size, nbl_x):
     hwire(cell, "Metal3", left_x - 0.15, m12.columns[1] + 0.15, link_y, 0.2)
 
     # limit xm13 under the follower, its drain straight below the follower's source
+    # Fix the limit's bottom edge, not its top, so that it keeps clear of its gate bar below.
     limit_size = size["xm13"]
-    limit_top = m12.bottom - 0.9
     limit = mos(cell, "pmos", limit_size, m12.columns[1] - active_width(limit_size[1], 1) + 0.15,
-                limit_top - limit_size[0])
+                m12.bottom - 2.5)
     tie = (limit.right + 0.48, limit.right + 0.98)
     ntap(cell, tie[0], limit.bottom + 0.3, tie[1], limit.top - 0.3)
     box(cell, "Metal1", limit.columns[1] - 0.08, limit.top - 0.5, tie[1], limit.top - 0.3)
@@ -508,7 +508,8 @@ def draw_core(cell, size, nbl_x):
 
     # tail bar over the pair's sources, limit's source straight down into a sink drain column
     bar(cell, [(m, i) for m in fingers for i in (0, 2)], tail_y, reach=tail_tracks)
-    jumper(cell, limit.columns[0], limit.bottom + 0.1, top_row.columns[9], top_row.top - 0.1)
+    drain_x = min(top_row.columns[1::2], key=lambda x: abs(x - limit.columns[0]))
+    jumper(cell, limit.columns[0], limit.bottom + 0.1, drain_x, top_row.top - 0.1)
 
     # second stage: xm6 over xm7, drains joined across, sink and replica sink on one gate bar
     m7 = mos(cell, "nmos", size["xm7"], tie[1] + 0.24 + 0.31 + 0.05, PAIR_TOP - size["xm7"][0])

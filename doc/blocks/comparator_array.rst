@@ -1,7 +1,7 @@
 Comparator array layout
 =======================
 
-The comparator array holds the eight comparators and the bias mirror of ``circuits/comparator_array.sp``. It is drawn by ``layout/comparator_array.py``, a klayout.db script that places the kit's SG13_dev PCells one at a time and wires them by hand. The eight comparators are identical slices at a pitch of 35.3 um, four on each side of a 28.6 um column that holds the bias mirror under its 26 x 26 um NBIAS decoupling capacitor. Each slice is the tail's filter resistor, folded into a serpentine, beside a 26.0 um wide core. The block measures 311.0 x 33.5 um.
+The comparator array holds the eight comparators and the bias mirror of ``circuits/comparator_array.sp``. It is drawn by ``layout/comparator_array.py``, a klayout.db script that places the kit's SG13_dev PCells one at a time and wires them by hand. The eight comparators are identical slices at a pitch of 33.9 um, four on each side of a 28.6 um column that holds the bias mirror under its 26 x 26 um NBIAS decoupling capacitor. Each slice is the tail's filter resistor, folded into a serpentine, beside a 26.0 um wide core. The block measures 299.8 x 37.9 um.
 
 .. image:: comparator_array.png
    :alt: The drawn comparator array, slices 0 to 3, the bias mirror column and slices 4 to 7 from left to right
@@ -18,7 +18,7 @@ The pex check writes the extracted netlist to ``build/signoff/comparator_array/n
 Floorplan
 ---------
 
-The filter resistor xrnb fills the left of every slice. Its 360 um of rppd is drawn as an even number of equal segments at 0.7 um pitch, as many as fit between the NBIAS line and the supply bus (14 segments of 25.715 um at present), so both ends sit at the bottom. The first segment's foot takes NBIAS, and the last one's foot returns the filtered bias to the tail's gate bar on Metal3.
+The filter resistor xrnb fills the left of every slice. Its 360 um of rppd is drawn as an even number of equal segments at 0.7 um pitch, as many as fit between the NBIAS line and the supply bus (12 segments of 30 um at present), so both ends sit at the bottom. The first segment's foot takes NBIAS, and the last one's foot returns the filtered bias to the tail's gate bar on Metal3.
 
 The core of every slice is built from the same rows, bottom to top. The taps enter each slice from the bottom edge on Metal3, and the thermometer lines leave from the top edge on Metal3.
 
@@ -32,7 +32,7 @@ The core of every slice is built from the same rows, bottom to top. The taps ent
    * - NBIAS line
      - Metal4, the length of the row, between the ground bus and the tail sources
    * - Tail sink
-     - xm5 in two rows of 4 um fingers, sources straight down into the ground bus, drains joined by a Metal2 bar along the top of the upper row, gate bar in poly only
+     - xm5 in three rows of 4 um fingers, sources straight down into the ground bus, drains joined by a Metal2 bar along the top of the upper row, gate bar in poly only
    * - Pair straps
      - the pair's gate straps below the pair, the CMP_IN line on Metal4 over them, and the TAP line arriving on Metal3 under the middle of the pair
    * - Pair band
@@ -49,7 +49,7 @@ The bias mirror column places the diode xm1 and the replica sink xm2 level with 
 Matching
 --------
 
-The pair fingers are separate instances placed ABBA (xm1a, xm2a, xm2b, xm1b) about one centre, with a dummy finger at each end and the tail sink below. The centre sits on a grounded source column of the tail sink, so the TAP line runs over ground. The mirror load is drawn as dummy, AA, BB, BB, AA, dummy, where AA is two fingers of xm3 and BB two fingers of xm4 about a shared drain, so both devices have their centroid on the pair's centre. The two BB instances share their middle source column and the dummies share the end ones. Every tail finger is 4 um wide and 1 um long, the same unit as the bias diode, and the diode's source reaches the ground bus the same way as the tails' sources. The dummies have gate, source and drain on their own rail (VSSA for the pair, VDDA for the mirror), so LVS drops them.
+The pair fingers are separate instances placed ABBA (xm1a, xm2a, xm2b, xm1b) about one centre, with a dummy finger at each end and the tail sink below. The centre sits on a grounded source column of the tail sink, so the TAP line runs over ground. The mirror load is drawn as dummy, AA, BB, BB, AA, dummy, where AA is two fingers of xm3 and BB two fingers of xm4 about a shared drain, so both devices have their centroid on the pair's centre. The two BB instances share their middle source column and the dummies share the end ones. Every tail finger is 4 um wide and 1.5 um long, the same unit as the bias diode, and the diode's source reaches the ground bus the same way as the tails' sources. The dummies have gate, source and drain on their own rail (VSSA for the pair, VDDA for the mirror), so LVS drops them.
 
 Sensitive nodes
 ---------------
@@ -88,9 +88,9 @@ Most of what remains on x and d lies in the devices' own contact columns, which 
 Ground bus
 ----------
 
-The eight tails return 1.2 mA to the ground bus. The bus is 3.0 um high on Metal1, Metal2, Metal4 and Metal5 in parallel, joined by via rows and Metal3 islands that leave room for the tap lines. The script takes the maximum sheet resistance of the SG13G2 Process Specification (Rev. 1.2, section 2.13), 135 mohm per square for Metal1 and 103 mohm per square for Metal2, Metal4 and Metal5 at 27 C, and raises it to 105 C with the listed temperature coefficients of 3400 and 3500 ppm/K. That gives 11.6 mohm per um of bus. With the ground fed at the VSSA pin beside the bias diode and each slice returning 1/8 of the tail current at the middle of its tail sink, the script's largest difference between the diode's source and a tail's source is 0.62 mV, within the 1 mV that the array is drawn for. The level above must connect VSSA at the pin, next to the diode, because a feed at one end of the row would add the other half's current to the near half's drop.
+The eight tails return 1.2 mA to the ground bus. The bus is 3.0 um high on Metal1, Metal2, Metal4 and Metal5 in parallel, joined by via rows and Metal3 islands that leave room for the tap lines. The script takes the maximum sheet resistance of the SG13G2 Process Specification (Rev. 1.2, section 2.13), 135 mohm per square for Metal1 and 103 mohm per square for Metal2, Metal4 and Metal5 at 27 C, and raises it to 105 C with the listed temperature coefficients of 3400 and 3500 ppm/K. That gives 11.6 mohm per um of bus. With the ground fed at the VSSA pin beside the bias diode and each slice returning 1/8 of the tail current at the middle of its tail sink, the script's largest difference between the diode's source and a tail's source is 0.60 mV, within the 1 mV that the array is drawn for. The level above must connect VSSA at the pin, next to the diode, because a feed at one end of the row would add the other half's current to the near half's drop.
 
-``make ground`` extracts the array with wire resistance and solves its operating point with every tail on. It finds at most 0.34 mV on a tail's source at tt and 0.31 mV at ss and 105 C.
+``make ground`` extracts the array with wire resistance and solves its operating point with every tail on. It finds at most 0.41 mV on a tail's source at tt and 0.37 mV at ss and 105 C.
 
 Ties
 ----
@@ -160,15 +160,15 @@ The figures come from the drc, lvs and pex checks of ``signoff run signoff/compa
    * - LU.b and wide-line spaces
      - 0 untied N+ regions, 0 violations
    * - Area
-     - 10418.5 um2, against 12,000 um2 with the decoupling
+     - 11350.4 um2, against 12,000 um2 with the decoupling
    * - Wiring capacitance, whole array
-     - 1005 fF
-   * - Wiring on x, d, y and tail of each slice
-     - 5.8, 6.3, 1.9 and 15.0 fF
+     - 1039 fF
+   * - Wiring on x, d and tail of each slice
+     - 5.9, 6.3 and 13.8 fF
    * - Wiring on CMP_IN and NBIAS
-     - 40.0 and 88.8 fF
+     - 39.2 and 87.6 fF
    * - Ground bus difference, diode to farthest tail
-     - 0.62 mV at 1.2 mA and 105 C
+     - 0.60 mV at 1.2 mA and 105 C
 
 Limitations
 -----------
