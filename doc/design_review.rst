@@ -307,6 +307,87 @@ trials below, each one change to attempt 5 of the comparator dispersion note (Co
 over 250 ps at the slow corners), simulated on the schematic with the ``dispersion`` bench. That
 note's stage split at ss_cold shows where the figure comes from.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 20 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R17
+     - ``.ci/run`` failed in the faults group: two layout builds side by side shared the kit's
+       preprocessed PCell module in the temporary folder, and one deleted the other's.
+     - high
+     - Every KLayout run of the Makefile's layout target and of the flow gets a temporary folder of its own.
+     - ``.ci/run`` twice on a clean clone.
+     - See `Third round results`_.
+   * - R18
+     - On held-out droop waveforms the model ran 0.5 to 0.7 ns late on average and up to 3.4 ns late on
+       slow rising ramps, because it started x at rest on every crossing and had no trip error.
+     - high
+     - The model rebuilt with its first stage as a state and each comparator's own trip.
+     - ``model`` bench rows ``model_point_error`` and ``model_ramp_error``.
+     - See `Third round results`_.
+   * - R19
+     - The records checked only 5124 to 6648 strobes and gave no timing figure.
+     - medium
+     - At least 10,000 checked strobes; the spread of line latency printed.
+     - ``model`` bench rows ``records_strobes``; figure ``records_latency_ps``.
+     - See `Third round results`_.
+   * - R20
+     - Dispersion at the 1.08 V corners over the limit after five attempts.
+     - medium
+     - The locked row carries ``out_of_reach``; the dispersion note gains the stage split at ss_cold.
+     - ``dispersion`` bench.
+     - See `Third round results`_.
+   * - R21
+     - The comparator's own rows had fewer than three recorded attempts each.
+     - medium
+     - Three attempts each or met, none raising the dispersion above its best figure.
+     - ``headroom`` and ``dispersion`` benches.
+     - See `Third round results`_.
+   * - R22
+     - Held-out droop shapes on the extracted array: 40 strobes each, all right.
+     - none
+     - None.
+     - Kept for later reviews.
+     - No fault.
+   * - R23
+     - A fixed t0 after u crosses zero serves steps only, and loses the second stage's own spread.
+     - high
+     - The second stage is a state of its own, and the output buffer's delay grows as it crosses slowly.
+     - ``model`` bench rows ``model_point_error`` and ``model_ramp_error``.
+     - See `Third round results`_.
+   * - R24
+     - The model's thresholds were the ideal taps, while each comparator trips 0.1 to 3 mV away.
+     - high
+     - Each comparator's trip from a DC sweep of the extracted array with its ladder and reference feeds,
+       resolved to 0.05 mV.
+     - ``model`` bench, figures ``threshold0_error_mv`` to ``threshold7_error_mv``.
+     - See `Third round results`_.
+   * - R25
+     - A checker that predicts strobes from the ideal thresholds counts wrong strobes where the model
+       trips at its own.
+     - medium
+     - The checker reads the trips from the model's table, and counts turns within 0.1 mV of a trip apart.
+     - ``model`` bench rows ``records`` and ``records_strobes``; figure ``records_grazes``.
+     - See `Third round results`_.
+   * - R26
+     - The first-stage equation needs the pair's drive, which the slow sweep does not give.
+     - medium (partly refuted)
+     - The drive is fitted to u of every grid step, whose slope just after the step is printed.
+     - ``model`` bench.
+     - See `Third round results`_.
+   * - R27
+     - A 100 mV/ns ramp turning at 0.92 V spends only 0.4 ns past TAP0.
+     - medium
+     - Every ramp holds 10 ns at 0.92 V and at 1.26 V before it turns.
+     - ``model`` bench.
+     - See `Third round results`_.
+
 Trials
 ~~~~~~
 
@@ -346,3 +427,8 @@ Trials
    * - the 14 fF from x to the sink's gate taken out
      - 464
      - 416
+
+Third round results
+~~~~~~~~~~~~~~~~~~~
+
+THIRD_ROUND_PLACEHOLDER

@@ -12,19 +12,17 @@ module droop_frontend_model #(
 );
 
   localparam real DIVIDER_RATIO = 2.0 / 3.0;
-  localparam real REF_BOTTOM = 0.64;
-  localparam real REF_TOP = 0.8266667;
 
   // Divider and mux
   real comparator_in;
 
   assign comparator_in = mux_sel ? pad_volts : DIVIDER_RATIO * rail_volts;
 
-  // Ladder taps and comparators
+  // Comparators, each at its own trip from the table
   for (genvar level = 0; level < 8; level++) begin : comparator
     comparator_model #(
-      .TABLE     (TABLE),
-      .THRESHOLD (REF_BOTTOM + (REF_TOP - REF_BOTTOM) * level / 7.0)
+      .TABLE (TABLE),
+      .INDEX (level)
     ) model (
       .in_volts (comparator_in),
       .out      (therm[level])

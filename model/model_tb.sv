@@ -4,7 +4,8 @@
 
 module model_tb;
 
-  localparam real SAMPLE_NS = 0.001;
+  // The comparators integrate in 5 ps steps, so finer samples add nothing
+  localparam real SAMPLE_NS = 0.005;
 
   string stimulus_path, log_path;
   real   cmp_in = 0.0;
@@ -31,9 +32,8 @@ module model_tb;
     real time_ns, volts, last_time, last_volts;
     int  count, steps;
 
-    count = $fscanf(file, "%f %f", last_time, last_volts);
-    if (count != 2) $fatal(1, "model_tb: %s has no first point", stimulus_path);
-    cmp_in = last_volts;
+    last_time = 0.0;
+    last_volts = cmp_in;
     while (!$feof(file)) begin
       count = $fscanf(file, "%f %f", time_ns, volts);
       if (count != 2) break;
@@ -52,7 +52,8 @@ module model_tb;
     end
   endtask
 
-  int stimulus;
+  int  stimulus;
+  real first_time;
 
   initial begin
     if (!$value$plusargs("stimulus=%s", stimulus_path)) $fatal(1, "model_tb: no +stimulus");
@@ -60,7 +61,10 @@ module model_tb;
     log_file = $fopen(log_path, "w");
     stimulus = $fopen(stimulus_path, "r");
     if (log_file == 0 || stimulus == 0) $fatal(1, "model_tb: cannot open %s or %s", log_path, stimulus_path);
-    #1;
+
+    // Start the comparators at rest on the first point
+    if ($fscanf(stimulus, "%f %f", first_time, cmp_in) != 2 || first_time != 0.0)
+      $fatal(1, "model_tb: %s must start with a point at 0 ns", stimulus_path);
     play(stimulus);
     #5;
     $fdisplay(log_file, "end %.6f", $realtime);

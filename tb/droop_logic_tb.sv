@@ -70,6 +70,7 @@ module droop_logic_tb;
     .strobe    (strobe),
     .code      (code),
     .direction (direction),
+    .therm     (therm),
     .volts     (checker_volts)
   );
 

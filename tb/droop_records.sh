@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # Long droop records in Icarus
-# Usage: tb/droop_records.sh TABLE_PATH SEED OUTDIR
+# Usage: tb/droop_records.sh TABLE_PATH SEED OUTDIR [STROBES]
 set -euo pipefail
 
-if [ "$#" -ne 3 ]; then
-  echo "usage: droop_records.sh TABLE_PATH SEED OUTDIR" >&2
+if [ "$#" -lt 3 ] || [ "$#" -gt 4 ]; then
+  echo "usage: droop_records.sh TABLE_PATH SEED OUTDIR [STROBES]" >&2
   exit 1
 fi
 
@@ -12,6 +12,7 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 table="$1"
 seed="$2"
 out="$3"
+strobes="${4:-10000}"
 
 # Check the arguments and the tools
 case "$table" in
@@ -22,8 +23,8 @@ if [ ! -f "$table" ]; then
   echo "droop_records: comparator table $table not found" >&2
   exit 1
 fi
-if ! [[ "$seed" =~ ^[0-9]+$ ]]; then
-  echo "droop_records: seed must be a whole number, got '$seed'" >&2
+if ! [[ "$seed" =~ ^[0-9]+$ ]] || ! [[ "$strobes" =~ ^[0-9]+$ ]]; then
+  echo "droop_records: seed and strobes must be whole numbers, got '$seed' and '$strobes'" >&2
   exit 1
 fi
 for tool in iverilog vvp; do
@@ -43,9 +44,9 @@ iverilog -g2012 -Wall -Wno-timescale -s droop_records_tb -o "$out/droop_records_
   "$root/rtl/droop_logic.sv"
 
 # Simulate
-echo "droop_records: simulating with $table, seed $seed"
+echo "droop_records: simulating with $table, seed $seed, until $strobes strobes and crossings"
 status=0
-vvp -n "$out/droop_records_tb.vvp" "+table=$table" "+seed=$seed" 2>&1 | tee "$log" || status=$?
+vvp -n "$out/droop_records_tb.vvp" "+table=$table" "+seed=$seed" "+target=$strobes" 2>&1 | tee "$log" || status=$?
 if [ "$status" -ne 0 ]; then
   echo "droop_records: simulation failed with status $status, see $log" >&2
   exit 1
@@ -53,15 +54,12 @@ fi
 
 # Require the figures at the end, so that a crash or a cut-off run never
 # passes. The figures themselves are judged by the caller.
-if ! tail -n 3 "$log" | head -n 1 | grep -Eq '^records_failures = [0-9]+$' ||
-   ! tail -n 2 "$log" | head -n 1 | grep -Eq '^records_crossings = [0-9]+$' ||
-   ! tail -n 1 "$log" | grep -Eq '^records_strobes = [0-9]+$'; then
-  echo "droop_records: the log does not end with the records figures" >&2
-  exit 1
-fi
-if ! tail -n 4 "$log" | head -n 1 | grep -Eq '^records_excused_pairs = [0-9]+$' ||
-   [ "$(grep -Ec '^[A-Za-z_][A-Za-z0-9_]* = ' "$log")" -ne 4 ]; then
-  echo "droop_records: unexpected figure lines in $log" >&2
+figures="records_grazes records_latency_min_ps records_latency_max_ps records_excused_pairs records_failures"
+figures="$figures records_crossings records_strobes"
+if [ "$(tail -n 7 "$log" | cut -d' ' -f1 | tr '\n' ' ')" != "$figures " ] ||
+   [ "$(tail -n 7 "$log" | grep -Ec '^records_[a-z_]+ = -?[0-9]+(\.[0-9]+)?$')" -ne 7 ] ||
+   [ "$(grep -Ec '^[A-Za-z_][A-Za-z0-9_]* = ' "$log")" -ne 7 ]; then
+  echo "droop_records: the log does not end with the seven records figures" >&2
   exit 1
 fi
 if grep -Eq '^(FATAL|ERROR|WARNING|VVP)' "$log"; then

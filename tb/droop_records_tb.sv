@@ -10,8 +10,7 @@ module droop_records_tb;
   localparam real PI = 3.14159265358979;
   localparam int  SETTLE_WAIT = 300;
   localparam int  DRAIN_CLOCKS = 40;
-  localparam int  TARGET_CROSSINGS = 10000;
-  localparam int  MAX_EPISODES = 3000;
+  localparam int  MAX_EPISODES = 5000;
   localparam int  PROGRESS_EPISODES = 50;
   localparam int  WATCHDOG_CLOCKS = 2000000;
 
@@ -65,6 +64,7 @@ module droop_records_tb;
     .strobe    (strobe),
     .code      (code),
     .direction (direction),
+    .therm     (therm),
     .volts     (rail_volts)
   );
 
@@ -86,8 +86,9 @@ module droop_records_tb;
     return low + (high - low) * $dist_uniform(seed, 0, 1000000) / 1.0e6;
   endfunction
 
+  // The model's own thresholds, which the checker reads from the table
   function automatic real threshold(int level);
-    return 0.96 + 0.04 * level;
+    return check.threshold[level];
   endfunction
 
   task automatic wait_clocks(int count);
@@ -156,9 +157,11 @@ module droop_records_tb;
   endtask
 
   int episodes = 0;
+  int target = 10000;
 
   initial begin
     if (!$value$plusargs("seed=%d", seed)) $fatal(1, "droop_records_tb: no +seed=N given");
+    if ($value$plusargs("target=%d", target) && target < 1) $fatal(1, "droop_records_tb: +target must be positive");
     $display("droop records, seed %0d", seed);
 
     // Reset and let the settling blank run out
@@ -171,7 +174,7 @@ module droop_records_tb;
     wait_clocks(SETTLE_WAIT);
     check.go_active();
 
-    while (check.crossings < TARGET_CROSSINGS && episodes < MAX_EPISODES) begin
+    while ((check.crossings < target || check.strobes < target) && episodes < MAX_EPISODES) begin
       episodes++;
       pick_episode();
       run_episode();
@@ -187,11 +190,18 @@ module droop_records_tb;
                  check.crossings, check.strobes, check.failures);
     end
 
-    check.item(check.crossings >= TARGET_CROSSINGS,
-               $sformatf("%0d crossings in %0d episodes", check.crossings, episodes));
+    check.item(check.crossings >= target && check.strobes >= target,
+               $sformatf("%0d crossings and %0d strobes in %0d episodes", check.crossings, check.strobes,
+                         episodes));
+    check.item(check.latencies > 0, $sformatf("%0d line latencies taken", check.latencies));
     check.item(overflow_episode == 0, "overflow never rose");
     $display("droop records: %0d episodes, %0d clocks simulated, %0d crossing pairs inside the window without strobes",
              episodes, clocks, check.dropped_pairs);
+    $display("droop records: line latency %.1f to %.1f ps after the true crossing, over %0d strobes",
+             1.0e3 * check.latency_min, 1.0e3 * check.latency_max, check.latencies);
+    $display("records_grazes = %0d", check.grazes);
+    $display("records_latency_min_ps = %.1f", 1.0e3 * check.latency_min);
+    $display("records_latency_max_ps = %.1f", 1.0e3 * check.latency_max);
     $display("records_excused_pairs = %0d", check.dropped_pairs);
     $display("records_failures = %0d", check.failures);
     $display("records_crossings = %0d", check.crossings);

@@ -7,6 +7,7 @@ module strobe_checker (
   input logic       strobe,
   input logic [2:0] code,
   input logic       direction,
+  input logic [7:0] therm,
   input real        volts
 );
 
@@ -30,6 +31,12 @@ module strobe_checker (
 
   localparam int SHOWN_EVENTS = 40;
 
+  // The model sees the rail through the 2/3 divider
+  localparam real DIVIDER = 2.0 / 3.0;
+
+  // A turn of the rail this close to a trip (at the comparator) may or may not switch it
+  localparam real GRAZE_VOLTS = 0.1e-3;
+
   int mode = IGNORE;
 
   // Totals
@@ -39,18 +46,31 @@ module strobe_checker (
   int strobes = 0;
   int quiet_strobes = 0;
   int dropped_pairs = 0;
+  int grazes = 0;
   int last_failures = 0;
   int last_strobes = 0;
+
+  // Line latency after each true crossing that gave a strobe, ns
+  int  latencies = 0;
+  real latency_min = 1.0e30;
+  real latency_max = -1.0e30;
 
   // Crossings and strobes since the last flush
   real cross_time[$];
   int  cross_level[$];
   bit  cross_up[$];
+  bit  cross_graze[$];
+  real line_time[$];
+  int  line_level[$];
+  bit  line_up[$];
   real strobe_time[$];
   int  strobe_level[$];
   bit  strobe_up[$];
 
   bit  above[8];
+  bit  graze_next[8];
+  real last_volts;
+  int  heading = 0;
   bit  started = 1'b0;
   real threshold[8];
   real band_low, band_high;
@@ -71,28 +91,80 @@ module strobe_checker (
       end
   endtask
 
-  task automatic start_levels();
-    for (int level = 0; level < 8; level++) begin
-      threshold[level] = 0.96 + 0.04 * level;
-      above[level] = volts > threshold[level];
+  // Take each level's threshold from the model's own trips in the table
+  task automatic read_trips();
+    int    file, level, count;
+    string path, line, kind;
+    real   trip;
+    bit    found[8];
+
+    if (!$value$plusargs("table=%s", path)) $fatal(1, "strobe_checker: no +table= with the model's trips");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "strobe_checker: cannot open table '%s'", path);
+    while ($fgets(line, file)) begin
+      count = $sscanf(line, "%s %d %f", kind, level, trip);
+      if (count == 3 && kind == "trip" && level >= 0 && level < 8) begin
+        threshold[level] = trip / DIVIDER;
+        found[level] = 1'b1;
+      end
     end
+    $fclose(file);
+    for (level = 0; level < 8; level++)
+      if (!found[level]) $fatal(1, "strobe_checker: table '%s' has no trip for level %0d", path, level);
+  endtask
+
+  task automatic start_levels();
+    read_trips();
+    for (int level = 0; level < 8; level++)
+      above[level] = volts > threshold[level];
     find_band();
+    last_volts = volts;
     started = 1'b1;
   endtask
+
+  // Crossings next to a turn within GRAZE_VOLTS of a trip are excused
 
   task automatic record(int level, bit up);
     if (mode != ACTIVE) return;
     cross_time.push_back($realtime);
     cross_level.push_back(level);
     cross_up.push_back(up);
+    cross_graze.push_back(graze_next[level]);
+    graze_next[level] = 1'b0;
     crossings++;
+  endtask
+
+  task automatic check_turn(real turn_volts);
+    int index;
+
+    for (int level = 0; level < 8; level++) begin
+      graze_next[level] = 1'b0;
+      if (turn_volts * DIVIDER - threshold[level] * DIVIDER < GRAZE_VOLTS &&
+          threshold[level] * DIVIDER - turn_volts * DIVIDER < GRAZE_VOLTS && mode == ACTIVE) begin
+        grazes++;
+        graze_next[level] = 1'b1;
+        index = cross_level.size() - 1;
+        while (index >= 0 && cross_level[index] != level) index--;
+        if (index >= 0) cross_graze[index] = 1'b1;
+      end
+    end
   endtask
 
   // Track the levels, falling ones from the top and rising ones from the bottom
   always @(volts) begin
     if (!started) begin
       start_levels();
-    end else if (volts < band_low || volts > band_high) begin
+    end else begin
+      if (volts > last_volts) begin
+        if (heading < 0) check_turn(last_volts);
+        heading = 1;
+      end else if (volts < last_volts) begin
+        if (heading > 0) check_turn(last_volts);
+        heading = -1;
+      end
+      last_volts = volts;
+    end
+    if (started && (volts < band_low || volts > band_high)) begin
       for (int level = 7; level >= 0; level--)
         if (above[level] && volts < threshold[level]) begin
           above[level] = 1'b0;
@@ -110,6 +182,16 @@ module strobe_checker (
   initial begin
     #0.001;
     if (!started) start_levels();
+  end
+
+  // Collect line edges
+  for (genvar level = 0; level < 8; level++) begin : lines
+    always @(therm[level])
+      if (mode == ACTIVE && (therm[level] === 1'b0 || therm[level] === 1'b1)) begin
+        line_time.push_back($realtime);
+        line_level.push_back(level);
+        line_up.push_back(therm[level]);
+      end
   end
 
   // Collect strobes
@@ -151,6 +233,10 @@ module strobe_checker (
     cross_time.delete();
     cross_level.delete();
     cross_up.delete();
+    cross_graze.delete();
+    line_time.delete();
+    line_level.delete();
+    line_up.delete();
     strobe_time.delete();
     strobe_level.delete();
     strobe_up.delete();
@@ -217,7 +303,16 @@ module strobe_checker (
           choice[here] = MATCH;
           continue;
         end
+        // A pair is tried before a match, so that of two alignments that cost the same the one
+        // that gives each strobe the later crossing wins. A strobe follows the crossing that set
+        // its line, and an earlier crossing of a pair that came back would put it out of order.
         best = 1 << 30;
+        if (i + 1 < count_c &&
+            cross_time[crossing_index[i + 1]] - cross_time[crossing_index[i]] < WINDOW_NS &&
+            cost[(i + 2) * columns + j] < best) begin
+          best = cost[(i + 2) * columns + j];
+          choice[here] = PAIR;
+        end
         if (i < count_c && j < count_s &&
             cross_up[crossing_index[i]] == strobe_up[strobe_index[j]] &&
             strobe_time[strobe_index[j]] > cross_time[crossing_index[i]] &&
@@ -225,14 +320,8 @@ module strobe_checker (
           best = cost[(i + 1) * columns + j + 1];
           choice[here] = MATCH;
         end
-        if (i + 1 < count_c &&
-            cross_time[crossing_index[i + 1]] - cross_time[crossing_index[i]] < WINDOW_NS &&
-            cost[(i + 2) * columns + j] < best) begin
-          best = cost[(i + 2) * columns + j];
-          choice[here] = PAIR;
-        end
         if (i < count_c) begin
-          cost_here = cross_time[crossing_index[i]] >= cleared_from ? 0 : 1;
+          cost_here = cross_time[crossing_index[i]] >= cleared_from || cross_graze[crossing_index[i]] ? 0 : 1;
           if (cost[(i + 1) * columns + j] + cost_here < best) begin
             best = cost[(i + 1) * columns + j] + cost_here;
             choice[here] = MISS;
@@ -260,7 +349,8 @@ module strobe_checker (
           i += 2;
         end
         MISS: begin
-          if (cross_time[crossing_index[i]] < cleared_from) missed[crossing_index[i]] = 1'b1;
+          if (cross_time[crossing_index[i]] < cleared_from && !cross_graze[crossing_index[i]])
+            missed[crossing_index[i]] = 1'b1;
           i++;
         end
         default: begin
@@ -301,6 +391,20 @@ module strobe_checker (
         end
         previous = matched[index];
       end
+
+    // Latency of the line after each matched crossing
+    foreach (matched[index])
+      if (matched[index] >= 0)
+        foreach (line_time[entry])
+          if (line_level[entry] == cross_level[matched[index]] && line_up[entry] == cross_up[matched[index]] &&
+              line_time[entry] >= cross_time[matched[index]]) begin
+            if (line_time[entry] - cross_time[matched[index]] < latency_min)
+              latency_min = line_time[entry] - cross_time[matched[index]];
+            if (line_time[entry] - cross_time[matched[index]] > latency_max)
+              latency_max = line_time[entry] - cross_time[matched[index]];
+            latencies++;
+            break;
+          end
 
     checked += strobe_time.size();
     failures += found;
