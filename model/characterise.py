@@ -396,10 +396,9 @@ def write_table(path, corner, comparators, parameters):
         f"# Extracted comparator_array at {corner}",
         "# trip K VOLTS: CMP_IN at which THERMk crosses VDDA/2 in a DC sweep",
         "# curve K U_MV VREST_MV MILLER: overdrive at which u rests, and the second stage's gain",
-        "# drive K EDGE OVERDRIVE_MV G_MV_PER_NS, miller K EDGE FACTOR",
+        "# drive K EDGE OVERDRIVE_MV G_MV_PER_NS at each knot, linear between, miller K EDGE FACTOR",
         "# second K EDGE TAU_NS HOLD_MV FIRE_MV DELAY_NS SLOPE_NS: delay DELAY_NS + SLOPE_NS / sqrt(dp/dt in mV/ns)",
     ]
-    drive_grid = np.arange(-250, 251) * 1e-3
     for k, comparator in enumerate(comparators):
         lines.append(f"trip {k} {comparator.trip:.7f}")
         curve = comparator.curve
@@ -407,8 +406,7 @@ def write_table(path, corner, comparators, parameters):
                   for u, vrest, gain in zip(curve.u, curve.vrest, curve.miller)]
         for sense, edge in ((1, "rise"), (-1, "fall")):
             chosen = parameters[(k, sense)]
-            values = fit.drive_of(drive_grid, np.tile(chosen["drive"], (len(drive_grid), 1)))
-            lines += [f"drive {k} {edge} {v * 1e3:.0f} {g * 1e-6:.4f}" for v, g in zip(drive_grid, values)]
+            lines += [f"drive {k} {edge} {v * 1e3:.0f} {g * 1e-6:.4f}" for v, g in zip(fit.KNOTS, chosen["drive"])]
             lines.append(f"miller {k} {edge} {chosen['miller']:.5f}")
             lines.append(f"second {k} {edge} {chosen['tau'] * 1e9:.5f} {chosen['hold'] * 1e3:.4f} "
                          f"{chosen['fire'] * 1e3:.4f} {chosen['delay'] * 1e9:.5f} {chosen['slope'] * 1e6:.5f}")

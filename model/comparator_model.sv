@@ -16,7 +16,7 @@ module comparator_model #(
   localparam real CREEP_VOLTS_PER_NS = 0.05;
   localparam real GRID_VOLTS = 0.001;
   localparam int  CURVE_POINTS = 1024;
-  localparam int  DRIVE_POINTS = 512;
+  localparam int  DRIVE_POINTS = 501;
   localparam int  RISE = 0;
   localparam int  FALL = 1;
 
@@ -43,9 +43,12 @@ module comparator_model #(
   // G(vrest(u)) for each edge on the same grid, so that a step reads one index of u
   real rest_drive[2][CURVE_POINTS];
 
-  // Pair drive G/C by edge, V/ns, on a uniform grid of overdrive from drive_low
-  real drive_low = 0.0;
-  int  drive_points[2] = '{0, 0};
+  // Pair drive G/C by edge, V/ns, at the table's knots, then on a uniform grid of overdrive from drive_low
+  localparam int KNOTS = 32;
+  real knot_volts[2][KNOTS], knot_drive[2][KNOTS];
+  int  knots[2] = '{0, 0};
+  real drive_low = -0.25;
+  int  drive_points[2] = '{DRIVE_POINTS, DRIVE_POINTS};
   real drive[2][DRIVE_POINTS];
   real miller_factor[2];
 
@@ -90,11 +93,12 @@ module comparator_model #(
       end else if (kind == "drive") begin
         count = $sscanf(line, "%s %d %s %f %f", kind, comparator, edge_name, a, b);
         side = edge_name == "fall" ? FALL : RISE;
-        if (count != 5 || drive_points[side] >= DRIVE_POINTS)
+        if (count != 5 || knots[side] >= KNOTS ||
+            (knots[side] > 0 && a * 1e-3 <= knot_volts[side][knots[side] - 1]))
           $fatal(1, "comparator_model: %s line %0d not understood", path, lines);
-        if (drive_points[side] == 0) drive_low = a * 1e-3;
-        drive[side][drive_points[side]] = b * 1e-3;
-        drive_points[side]++;
+        knot_volts[side][knots[side]] = a * 1e-3;
+        knot_drive[side][knots[side]] = b * 1e-3;
+        knots[side]++;
       end else if (kind == "miller") begin
         count = $sscanf(line, "%s %d %s %f", kind, comparator, edge_name, a);
         if (count != 4) $fatal(1, "comparator_model: %s line %0d not understood", path, lines);
@@ -114,7 +118,7 @@ module comparator_model #(
       end
     end
     $fclose(file);
-    if (trip == 0.0 || curve_points < 10 || drive_points[RISE] < 10 || drive_points[FALL] < 10 ||
+    if (trip == 0.0 || curve_points < 10 || knots[RISE] < 3 || knots[FALL] < 3 ||
         !second_read[RISE] || !second_read[FALL])
       $fatal(1, "comparator_model: table '%s' lacks comparator %0d", path, INDEX);
   endtask
@@ -232,8 +236,25 @@ module comparator_model #(
     last_ns += step_ns;
   endtask
 
-  // Tabulate the drive at each rest of u
+  // Tabulate the drive on its uniform grid, flat beyond the end knots, and at each rest of u
   task automatic tabulate();
+    real volts;
+    int  knot;
+
+    for (int which = RISE; which <= FALL; which++)
+      for (int i = 0; i < DRIVE_POINTS; i++) begin
+        volts = drive_low + i * GRID_VOLTS;
+        knot = 0;
+        while (knot < knots[which] - 2 && volts > knot_volts[which][knot + 1]) knot++;
+        if (volts <= knot_volts[which][0])
+          drive[which][i] = knot_drive[which][0];
+        else if (volts >= knot_volts[which][knots[which] - 1])
+          drive[which][i] = knot_drive[which][knots[which] - 1];
+        else
+          drive[which][i] = knot_drive[which][knot] + (volts - knot_volts[which][knot]) *
+                            (knot_drive[which][knot + 1] - knot_drive[which][knot]) /
+                            (knot_volts[which][knot + 1] - knot_volts[which][knot]);
+      end
     curve_high = curve_low + (curve_points - 1) * GRID_VOLTS;
     for (int i = 0; i < curve_points; i++)
       for (int which = RISE; which <= FALL; which++)
