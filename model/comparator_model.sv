@@ -48,7 +48,6 @@ module comparator_model #(
   real knot_volts[2][KNOTS], knot_drive[2][KNOTS];
   int  knots[2] = '{0, 0};
   real drive_low = -0.25;
-  int  drive_points[2] = '{DRIVE_POINTS, DRIVE_POINTS};
   real drive[2][DRIVE_POINTS];
   real miller_factor[2];
 
@@ -133,7 +132,7 @@ module comparator_model #(
 
   function automatic real drive_at(int side, real overdrive);
     real position = (overdrive - drive_low) / GRID_VOLTS;
-    int  last = drive_points[side] - 1;
+    int  last = DRIVE_POINTS - 1;
     int  index = position <= 0.0 ? 0 : position >= last ? last - 1 : $rtoi(position);
     real weight = position <= 0.0 ? 0.0 : position >= last ? 1.0 : position - index;
     return drive[side][index] + weight * (drive[side][index + 1] - drive[side][index]);
@@ -196,8 +195,8 @@ module comparator_model #(
 
     // and the drive at the input
     position = (vid - drive_low) / GRID_VOLTS;
-    index = position <= 0.0 ? 0 : position >= drive_points[side] - 1 ? drive_points[side] - 2 : $rtoi(position);
-    weight = position <= 0.0 ? 0.0 : position >= drive_points[side] - 1 ? 1.0 : position - index;
+    index = position <= 0.0 ? 0 : position >= DRIVE_POINTS - 1 ? DRIVE_POINTS - 2 : $rtoi(position);
+    weight = position <= 0.0 ? 0.0 : position >= DRIVE_POINTS - 1 ? 1.0 : position - index;
     drive_vid = drive[side][index] + weight * (drive[side][index + 1] - drive[side][index]);
 
     // first stage: C du/dt = G(vid) - G(vrest(u)), slowed by the second stage's Miller load

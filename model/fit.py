@@ -139,6 +139,7 @@ def fit_first_stage(events, curves, iterations=30):
         jacobian = (columns[:, 1:] - columns[:, [0]]) / delta
         normal = jacobian.T @ jacobian
         gradient = jacobian.T @ columns[:, 0]
+        before = cost
         for _ in range(6):
             step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-6), -gradient)
             candidate = theta + step
@@ -150,6 +151,10 @@ def fit_first_stage(events, curves, iterations=30):
                 break
             damping *= 4
         else:
+            break
+
+        # stop once an iteration gains less than a part in ten thousand
+        if before - cost < 1e-4 * before:
             break
     values, miller = unpack(theta[None, :])
     return values[0], float(miller[0]), residual

@@ -6,9 +6,9 @@ table. It matched the step delays within 5.6 ps, but on a ramp the first stage h
 the way to the trip before the input crosses, so the model fired 0.4 to 0.8 ns late on the droop-slope
 ramp of the model bench and up to 3.4 ns late on held-out slow rising ramps. The model was rebuilt with
 the first stage as a state, the second stage as a state of its own and each comparator's own trip
-(``doc/blocks/model.rst``). The attempts below were each run with ``signoff sim
-signoff/droop_monitor.toml model --corner X`` or with the same bench's own fit and model runs repeated on
-its saved waveforms. The rows are ``model_point_error`` (at most 30 ps) and ``model_ramp_error`` (at
+(``doc/blocks/model.rst``). The attempts below were run with ``signoff sim signoff/droop_monitor.toml
+model --corner X``, with the same bench's own fit and model runs repeated on its saved waveforms, or in
+``.ci/run`` as named. Each has a record in ``doc/attempts/``. The rows are ``model_point_error`` (at most 30 ps) and ``model_ramp_error`` (at
 most 100 ps).
 
 .. list-table:: Worst model-transistor difference (ps), points and ramps
@@ -29,14 +29,14 @@ most 100 ps).
      - 59, 144
    * - 2: each comparator takes the nearest tap's parameters, a sleeping comparator is put at rest
        only when far from the trip and never on the edge of a step
-     -
+     - not run
      - 47, 146
      - 54, 137
    * - 3: buffer delay t0 + c / sqrt(slope), ramps weighted 0.6, every comparator's second stage
-       fitted to its own ramps
-     - ATTEMPT3_TT
-     - 39, 108
-     - 54, 67
+       fitted to its own ramps, the drive's bends penalised (``.ci/run`` of commit 0e11e76)
+     - 30.8, 70.4
+     - 26.4, 113.4
+     - 42.2, 76.6
 
 Failures on the way
 -------------------
