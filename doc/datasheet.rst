@@ -153,7 +153,7 @@ from them. A source resistance of 50 ohm moves the end thresholds by about 5 mV.
 Electrical characteristics
 --------------------------
 
-The figures come from ``.ci/run`` on a clean clone of commit 773ea1d, run on 25 December 2026 at the
+The figures come from ``.ci/run`` on a clean clone of commit 71d7327, run on 25 December 2026 at the
 four corners below, unless a row names another run. Min, typical and max are over the corners, and
 typical is tt. The source column says what was simulated: "extracted" is the comparator array's
 netlist as extracted from its drawn layout (wiring capacitance), with the divider, mux and ladder as
@@ -201,51 +201,51 @@ model, and "RTL" and "routed" are the logic.
      - Source
      - Limit
    * - Delay dispersion, 20 to 200 mV overdrive, both edges, TAP0 to TAP7
-     - 221
-     - 252
-     - 430
+     - 220
+     - 250
+     - 402
      - ps
      - extracted
      - 300 (missed at ss_hot, ss_cold)
    * - Mean delay at 20 mV overdrive
      - 0.42
-     - 0.56
-     - 0.77
+     - 0.55
+     - 0.76
      - ns
      - extracted
      - 1.5
    * - Dispersion against the comparator without the block (stretch)
-     - 0.56
-     - 0.76
-     - 1.04
+     - 0.55
+     - 0.77
+     - 1.05
      -
      - schematic
      - 0.4 (missed)
    * - Offset sigma at the comparator input, 50 samples at tt
      -
-     - 3.64
+     - 3.41
      -
      - mV
      - extracted
      - 6
    * - Threshold sigma referred to the rail, 50 samples at tt
      -
-     - 5.62
+     - 5.11
      -
      - mV
      - extracted
      - 9
    * - Rail threshold error, all eight levels, no mismatch
-     - 1.66
-     - 2.18
-     - 3.03
+     - 1.63
+     - 2.20
+     - 3.06
      - mV
      - extracted
      - 5
    * - Trip error at TAP0, TAP3, TAP7, no mismatch
-     - 0.64
-     - 0.92
-     - 1.43
+     - 0.63
+     - 0.94
+     - 1.45
      - mV
      - extracted
      - 2
@@ -271,15 +271,15 @@ model, and "RTL" and "routed" are the logic.
      - schematic
      - 3
    * - NBIAS disturbance, every comparator switching
-     - 0.35
-     - 0.47
-     - 0.60
+     - 0.24
+     - 0.32
+     - 0.42
      - mV
      - extracted
      - 1
    * - TAP3 disturbance integral, 2 ns after a step
-     - 4.71
-     - 5.81
+     - 4.60
+     - 5.64
      - 6.80
      - mV ns
      - extracted
@@ -306,27 +306,41 @@ model, and "RTL" and "routed" are the logic.
      - extracted
      - 0
    * - Model dispersion on the same points
-     - 221
-     - 253
-     - 435
+     - 213
+     - 260
+     - 424
      - ps
      - model
      - 300 (missed at ss_hot, ss_cold)
    * - Model against transistors, dispersion difference
-     - 0.07
-     - 1.29
-     - 3.33
+     - 7.6
+     - 11.0
+     - 21.1
      - ps
      - model
      - 30 at tt
-   * - Long droop records: strobe errors in 10,010 crossings
+   * - Model against transistors, worst line time at the 30 points
+     - 26.4
+     - 30.8
+     - 42.0
+     - ps
+     - model
+     - 30 (project row, missed at tt, ss_hot, ff_cold)
+   * - Model against transistors, worst line time on rail ramps of 2 to 100 mV/ns
+     - 75.4
+     - 75.4
+     - 113.6
+     - ps
+     - model
+     - 100 (project row, missed at ss_cold)
+   * - Long droop records: strobe errors in at least 10,006 strobes and 12,052 crossings
      - 0
      - 0
      - 0
      -
      - model, RTL
      - 0
-   * - Logic bench failures, 1132 strobes and counts checked
+   * - Logic bench failures, 1128 strobes and counts checked
      -
      - 0
      -
@@ -349,7 +363,7 @@ model, and "RTL" and "routed" are the logic.
      - 0
    * - Comparator array area with bias mirror and decoupling
      -
-     - 10,418
+     - 11,350
      -
      - um²
      - layout
@@ -366,11 +380,41 @@ Comparator delay
 
 The delay is measured from CMP_IN crossing the tap's voltage to THERMk crossing VDDA/2, for steps with
 a 30 ps edge from 100 mV on the far side, and it is the mean over TAP0, TAP3 and TAP7 (``model`` bench,
-extracted array). Over 20 to 200 mV of overdrive the delay spreads by 221 ps at ff_cold and 252 ps at
-tt, within the specification's 300 ps, but by 365 ps at ss_hot and 430 ps at ss_cold. At 1.08 V the
-first stage's output rests some 250 to 440 mV from the trip and the output buffer is slow on the
-second stage's small-overdrive edge. At a 1.08 V supply, expect up to 430 ps of delay spread in your
+extracted array). Over 20 to 200 mV of overdrive the delay spreads by 220 ps at ff_cold and 250 ps at
+tt, within the specification's 300 ps, but by 347 ps at ss_hot and 402 ps at ss_cold. At 1.08 V the
+first stage's output rests some 275 to 415 mV from the trip and the output buffer is slow on the
+second stage's small-overdrive edge. At a 1.08 V supply, expect up to 402 ps of delay spread in your
 droop records.
+
+Threshold error
+---------------
+
+Each level trips where its line crosses VDDA/2 in a DC sweep of CMP_IN on the extracted array, with
+the ladder and the references fed through 5 ohm (``model`` bench). The table refers each trip to the
+rail through the divider's exact 2/3 and gives its distance from the nominal threshold, 0.96 V + 40 mV
+k. The error is systematic, so take it off the nominal thresholds when you turn line times into rail
+voltages. It leaves out the divider's own ratio error and the mux, which the ``thresholds`` bench
+includes (threshold_error in the table above).
+
+.. include:: datasheet_thresholds.rst
+
+Line latency on a ramp
+----------------------
+
+.. image:: datasheet_latency.png
+   :alt: Time from the rail crossing a level's nominal threshold to the line switching, against rail slope, both directions, at tt and ss_cold
+
+The time from the rail crossing a level's nominal threshold to THERMk crossing VDDA/2, on rail ramps
+of 2, 5.7, 20 and 100 mV/ns from 1.26 V down through every threshold to 0.92 V and back (``model``
+bench, extracted array). On a slow ramp most of the latency is the comparator's own lag and its
+threshold error divided by the slope, so it grows as the ramp slows. Subtract the latency at your
+droop's slope from the TDC's stamp to correct a record for the static part. What is left is the
+spread over levels (the shaded band) and the dispersion over overdrive above.
+
+In the same CI run, at tt the lines follow a 2 mV/ns fall by 2.27 ns on average (1.91 to 2.58 ns over
+the levels) and a 2 mV/ns rise by 0.83 ns, and a 100 mV/ns ramp by about 0.6 ns either way. At
+ss_cold the same figures are 2.88 ns, 2.10 ns and 0.79 ns. The rising edge is the quicker one at tt
+because every level trips 0.6 to 2.2 mV below its nominal threshold.
 
 Droop response
 --------------
@@ -437,13 +481,13 @@ Offset
 .. image:: datasheet_offset.png
    :alt: Histogram of the offset at threshold 3 of 50 mismatch samples, at the comparator and referred to the rail
 
-Fifty fixed-seed mismatch samples at tt (``offset`` bench), at threshold 3: 3.64 mV sigma at the
-comparator input and 5.62 mV referred to the rail, through the divider, mux, ladder and comparator.
+Fifty fixed-seed mismatch samples at tt (``offset`` bench), at threshold 3: 3.41 mV sigma at the
+comparator input and 5.11 mV referred to the rail, through the divider, mux, ladder and comparator.
 
 Note the margins at the ends of the range. A 1.26 V rail is only 20 mV above threshold 7 (13.3 mV at
-the comparator). That is 3.6 sigma of the rail-referred offset, and about 3.0 sigma once the
-systematic threshold error of up to 3 mV is taken off, so roughly one part in a thousand leaves THERM7
-low while the rail rests at 1.26 V. At 0.92 V the rail is 40 mV below threshold 0, which leaves more
+the comparator). That is 3.9 sigma of the rail-referred offset, and about 3.3 sigma once the
+systematic threshold error of up to 3 mV is taken off, so roughly one part in two thousand leaves
+THERM7 low while the rail rests at 1.26 V. At 0.92 V the rail is 40 mV below threshold 0, which leaves more
 margin. If your rail rests at the top of the range, expect THERM7 to stay low on such parts, so that a
 droop from there starts with code 6.
 
@@ -452,10 +496,11 @@ Using the model
 
 ``model/droop_frontend_model.sv`` is a timed real-number model of the front end for your own
 SystemVerilog simulations (Icarus). It takes RAIL and PAD as reals in volts and mux_sel, and drives the
-eight lines. Each comparator fires from a table of delays against overdrive, tap and edge, which the
-``model`` bench characterises on the extracted array at each corner. ``model/tables/tt.tbl`` is the
-table at tt. Give the table as the ``TABLE`` parameter or as ``+table=PATH``. The firing rule and the
-model's limits are in ``doc/blocks/model.rst``. Note that the model fires late on slow ramps.
+eight lines. Each comparator follows its input with two states, the first stage's output and the second
+stage's, from its own trip, and its line flips after the output buffer's delay. The ``model`` bench
+fits the table at each corner on the extracted array. ``model/tables/tt.tbl`` is the table at tt. Give
+the table as the ``TABLE`` parameter or as ``+table=PATH``. The equations and the model's limits are
+in ``doc/blocks/model.rst``.
 
 Layout
 ------
@@ -464,23 +509,24 @@ Layout
    :alt: The drawn comparator array
 
 The comparator array is drawn by ``layout/comparator_array.py``: eight comparator slices at one pitch,
-four on each side of the bias mirror, with the input pairs in common centroid. It measures 311.0 by
-33.5 um (10,418 um²), passes the PDK's DRC deck and matches its netlist in LVS (configuration
+four on each side of the bias mirror, with the input pairs in common centroid. It measures 299.8 by
+37.9 um (11,350 um²), passes the PDK's DRC deck and matches its netlist in LVS (configuration
 ``comparator_array``, same CI run). The taps enter from the bottom edge and the thermometer lines leave
 from the top. ``doc/blocks/comparator_array.rst`` describes the floorplan.
 
 Limits found
 ------------
 
-* Dispersion misses the 300 ps limit at the 1.08 V corners (365 ps at ss_hot, 430 ps at ss_cold). Five
-  design attempts are recorded in ``doc/failures/comparator_dispersion.rst``.
-* The kick that the switching comparators put on the taps is 4.7 to 6.8 mV ns on TAP3, against a
+* Dispersion misses the 300 ps limit at the 1.08 V corners (347 ps at ss_hot, 402 ps at ss_cold). The
+  design attempts and the stage split at ss_cold are in ``doc/failures/comparator_dispersion.rst``.
+* The kick that the switching comparators put on the taps is 4.6 to 6.8 mV ns on TAP3, against a
   budget of 0.3 mV ns. A crossing within a few nanoseconds of another level's crossing sees its
   threshold moved by up to about 4 mV for a nanosecond or two.
-* Several comparators run with devices out of saturation at the slow corners (pair, mirror and tail
-  headroom rows). They still switch at every corner, and their delays are in the figures above.
+* Several comparators run with devices out of saturation at the slow corners (pair and tail headroom
+  rows). They still switch at every corner, and their delays are in the figures above.
 * Power at fast devices, 1.32 V and -20 C with slow passives is 2.10 mW (``make crossings``, recorded
   in ``doc/crossings.rst``); the power figure above is at tt.
 * The mux on-resistance at ss_cold is 2.79 kohm, 7 % under its 3 kohm budget.
-* The model fires 0.1 to 0.8 ns late on slow ramps (``doc/blocks/model.rst``); its step delays agree
-  with the transistors within 6 ps.
+* The model's line times differ from the extracted array's by up to 42 ps on steps and 114 ps on rail
+  ramps (``doc/blocks/model.rst``), and the records' line latency spreads by 2.0 to 6.3 ns over their
+  crossings, most of it the slope dependence plotted above.

@@ -3,7 +3,8 @@ Design review
 
 The plan was read by reviewers who had no part in it, each working concrete cases by hand. Their findings
 (R1 to R11), two later cases found by reading the plan against the specification (C1, C2), the review of
-the first landed comparator (D1 to D7) and the second round on the revised plan (R12 to R16) are listed
+the first landed comparator (D1 to D7), the second round on the revised plan (R12 to R16) and the third
+round on the landed design (R17 to R27) are listed
 below with the fix taken and the run that covers each. The state column gives the result of the named run
 on the current sources, from ``signoff run signoff/droop_monitor.toml`` unless another command is named.
 
@@ -75,8 +76,7 @@ on the current sources, from ``signoff run signoff/droop_monitor.toml`` unless a
      - The model integrates the overdrive from the crossing and fires t0 after the integral reaches
        K(V) = (d(V) - t0) V.
      - ``model`` bench, figure ``ramp_error_ps``.
-     - Open. The model now fires late on the ramp, because the first stage has already moved most of the
-       way to the trip when a slow ramp crosses. See ``doc/blocks/model.rst`` and `Results`_.
+     - Superseded by R18 and R23: the model's first stage is now a state. See `Third round results`_.
    * - R9
      - IBIAS arriving late after reset gives rising strobes with no crossing.
      - medium
@@ -175,7 +175,7 @@ on the current sources, from ``signoff run signoff/droop_monitor.toml`` unless a
      - Comparator 7's pair has about 10 mV of drain-source voltage at ss_hot.
      - high
      - Mirror widened to 12 um for all eight comparators, which raises d; every comparator's headroom is
-       benched at its own tap. Sizing by group of taps is not done.
+       benched at its own tap. Sizing by group of taps was tried and raised the dispersion.
      - ``headroom`` (rows ``pair_headroom``, ``mirror_headroom``, ``tail_headroom``).
      - Open. See `Results`_.
    * - R15
@@ -196,77 +196,69 @@ on the current sources, from ``signoff run signoff/droop_monitor.toml`` unless a
 Results
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit 773ea1d (signoff 1.6c), run on
+The figures below come from ``.ci/run`` on a clean clone of commit 71d7327 (signoff 1.6c), run on
 25 December 2026 at tt, ss_hot, ss_cold and ff_cold, with the ``logic``, ``reset``, ``model`` and
-``flow`` benches and the faults group in the same run. Every bench that holds the comparator array simulates the netlist
-that signoff extracts from the drawn array. The ``headroom``, ``ratio`` and ``mux_ron`` benches hold
-their blocks as schematics. ``make crossings`` and ``make ground`` were run outside CI on the tree of
-commit 54ee212 and are recorded in ``doc/crossings.rst``.
+``flow`` benches and the faults group in the same run. Every bench that holds the comparator array
+simulates the netlist that signoff extracts from the drawn array. The ``headroom``, ``ratio`` and
+``mux_ron`` benches hold their blocks as schematics. ``make crossings`` was run outside CI on the tree of
+commit 54ee212 and is recorded in ``doc/crossings.rst``; it has not been run on the 1.5 um tail.
 
 R1
-  Trip errors within 1.43 mV at TAP0, TAP3 and TAP7 (0.92 mV at tt, 0.67 mV at ss_hot, 0.64 mV at
-  ss_cold, 1.43 mV at ff_cold; row ``trip_shift``, met). The droop switches all eight comparators both
-  ways at every corner (row ``droop``, 0 errors). The block's current at the trip is 0.12 to 0.44 % of
+  Trip errors within 1.45 mV at TAP0, TAP3 and TAP7 (0.94 mV at tt, 0.70 mV at ss_hot, 0.63 mV at
+  ss_cold, 1.45 mV at ff_cold; row ``trip_shift``, met). The droop switches all eight comparators both
+  ways at every corner (row ``droop``, 0 errors). The block's current at the trip is 0.12 to 0.43 % of
   the tail (row ``block_current``, met).
 
 R2
-  Ratio bench on schematic comparators: the block lowers the rising edge's spread from 334 to 254 ps at
-  tt and from 398 to 223 ps at ff_cold, but leaves the 1.08 V corners where they were (0.76, 1.00, 1.04
-  and 0.56 at tt, ss_hot, ss_cold and ff_cold; stretch row ``dispersion_ratio``, missed).
+  Ratio bench on schematic comparators: 0.77, 1.01, 1.05 and 0.55 at tt, ss_hot, ss_cold and ff_cold
+  (stretch row ``dispersion_ratio``, missed). The block helps at tt and ff_cold and leaves the 1.08 V
+  corners where they were.
 
 R3 and D4
-  With INN = 0.64 V and INP = 0.54 V the tail sink carries 81.5 % (ss_cold) to 91.8 % (ff_cold) of its
-  current at 0.3 V (row ``tail_saturation``, open), and at the worst tap it is 26 mV short of saturation
-  at ss_hot (row ``tail_headroom``, open).
+  With INN = 0.64 V and INP = 0.54 V the tail sink carries 82.9 % (ss_cold) to 93.3 % (ff_cold) of its
+  current at 0.3 V (row ``tail_saturation``, out of reach), and at the worst tap it is 40 mV short of
+  saturation at ss_hot (row ``tail_headroom``, out of reach).
 
 R4 and D6
-  TAP3 takes 4.71 to 6.80 mV ns over the 2 ns after a step (row ``tap_kick``, open). With the tap
-  decoupling cut from 40 pF to 9.3 pF the integral is no longer cut off by the 2 ns window, so the figure
-  rose from the 2.3 to 3.6 mV ns of the first comparator.
+  TAP3 takes 4.60 to 6.80 mV ns over the 2 ns after a step (row ``tap_kick``, out of reach after three
+  attempts, ``doc/attempts/tap_kick_*.rst``).
 
 R5
-  The ``logic`` bench, with the model as its analog side, checks 1132 strobes and counts with no
+  The ``logic`` bench, with the model as its analog side, checks 1128 strobes and counts with no
   failure, among them the turn-back from 1.18 V to 1.02 V at eight clock phases (rows
-  ``logic_failures`` and ``logic_checked``, met). The long droop records of the ``model`` bench run
-  10,010 true crossings through the model and the logic at each corner's tables with no strobe error
-  and no overflow (row ``records``, met).
+  ``logic_failures`` and ``logic_checked``, met). The long droop records run at least 10,006 strobes
+  and 12,052 true crossings through the model and the logic at each corner's table with no strobe error
+  and no overflow (rows ``records``, ``records_crossings`` and ``records_strobes``, met).
 
 R6
-  Offset bench, 50 fixed-seed samples at tt on the extracted array: 3.64 mV at the comparator input and
-  5.62 mV at the rail (rows ``offset_sigma`` and ``offset_sigma_rail``, met).
+  Offset bench, 50 fixed-seed samples at tt on the extracted array: 3.41 mV at the comparator input and
+  5.11 mV at the rail (rows ``offset_sigma`` and ``offset_sigma_rail``, met).
 
 R7 and D5
-  NBIAS moves 0.35 to 0.60 mV in the dispersion steps (row ``nbias_kick``, met), against 8.1 to 9.7 mV
+  NBIAS moves 0.24 to 0.42 mV in the dispersion steps (row ``nbias_kick``, met), against 8.1 to 9.7 mV
   before each tail had its own filter.
 
 R8
-  The model matches the transistors' dispersion within 3.3 ps at every corner (1.3 ps at tt, locked row
-  ``model_agreement``, met) and each step delay within 5.6 ps, but on the droop-slope ramp it fires 0.1
-  to 0.8 ns late (``ramp_error_ps`` 399 to 777 ps). The integral from the crossing misses the first
-  stage's own movement before a slow ramp crosses, as ``doc/blocks/model.rst`` shows with x of
-  comparator 3. The fix of the plan is in place and the figure is printed; no row holds it.
+  Superseded by R18 and R23: the model's first stage is now a state, and its ramp figures are under R18.
 
 R9 and R10
   Blanking bench, zero strobes at every corner (row ``blanking``); the reset test gives no unknown
-  output. BIAS_OK rises 350 to 423 ns into the run, so the settle blank ends by about 1.46 us and the
-  first TEST_EN pulse, at 1.6 us, meets an open logic at every corner.
+  output.
 
 R11 and R16
   The block's follower gate on d, patched into ``circuits/vdcb.sp`` and the layout script and redrawn,
-  raises the extracted dispersion from 252 to 394 ps at tt and from 221 to 458 ps at ff_cold. The
-  locked ``dispersion`` row still fails at the 1.08 V corners, and signoff cannot catch a fault with a
-  row that fails without it, so the fault is aimed at the project row ``dispersion_held`` (the same
-  figure at tt and ff_cold, at most 300 ps). The second stage's replica sink drawn as wide as its sink,
-  in ``circuits/comparator_core.sp`` and the layout script, raises the model's dispersion, rebuilt from
-  the faulty extracted array, from 253 to 647 ps at tt and from 221 to 505 ps at ff_cold, caught by
-  ``model_dispersion_held``. The encoder whose read index steps by two gives 115 failures in the
-  ``logic`` bench. The pair finger wired across in the layout script fails LVS in the array's
-  configuration. All four faults are caught.
+  raises the extracted dispersion to 393 ps at tt and 470 ps at ff_cold, caught by the project row
+  ``dispersion_held`` (the locked ``dispersion`` row fails without the fault at the 1.08 V corners, and
+  signoff catches a fault only with a row that passes without it). The second stage's replica sink
+  drawn as wide as its sink raises the model's dispersion, rebuilt from the faulty extracted array, to
+  641 ps at tt and 484 ps at ff_cold, caught by ``model_dispersion_held``. The encoder whose read index
+  steps by two gives 123 failures in the ``logic`` bench. The pair finger wired across in the layout
+  script fails LVS in the array's configuration. All four faults are caught.
 
 D1 and D7
-  Extracted dispersion 252 ps at tt, 365 ps at ss_hot, 430 ps at ss_cold and 221 ps at ff_cold (row
-  ``dispersion``, open; five attempts in ``doc/failures/comparator_dispersion.rst``). Mean delay at
-  20 mV 0.56 ns at tt and 0.77 ns at ss_hot (row ``delay_20mv``, met, inside the 1.0 and 1.3 ns budgets).
+  Extracted dispersion 249.5 ps at tt, 347.2 ps at ss_hot, 402.1 ps at ss_cold and 220.2 ps at ff_cold
+  (row ``dispersion``, out of reach). Mean delay at 20 mV 0.55 ns at tt and 0.76 ns at ss_hot (row
+  ``delay_20mv``, met, inside the 1.0 and 1.3 ns budgets).
 
 D2
   See R2. The block lifts x towards the trip on the rising edge, and its fault shows what it is worth at
@@ -280,20 +272,21 @@ R12
   crossing ss_cold_high (``doc/crossings.rst``).
 
 R13
-  x rests 273 to 327 mV below d and 100 to 440 mV above it with 200 mV of overdrive (rows
-  ``x_low_rest`` and ``x_high_rest``, open).
+  x rests 275 to 326 mV below d and 78 to 415 mV above it with 200 mV of overdrive (rows
+  ``x_low_rest`` and ``x_high_rest``, out of reach).
 
 R14
-  Every comparator benched at its own tap: the input pair is out of saturation by up to 183 mV at ss_hot
-  and the mirror by 21 mV (rows ``pair_headroom`` and ``mirror_headroom``, open). Sizing by group of
-  taps has not been tried.
+  Every comparator benched at its own tap: the input pair is out of saturation by up to 181 mV at ss_hot
+  (row ``pair_headroom``, out of reach), and the mirror has 8.7 mV to spare at ss_hot (row
+  ``mirror_headroom``, met). Sizing by group of taps was tried (``doc/attempts/headroom_01.rst``) and
+  raised the dispersion.
 
 R15
-  Resistance extraction of the drawn array (``make ground``): the tails' sources sit 0.31 to 0.34 mV
-  above the VSSA pin, within 0.03 mV of one another.
+  Resistance extraction of the drawn array (``make ground`` on the tree of commit 9197e49): the tails'
+  sources sit 0.41 mV above the VSSA pin at tt and 0.37 mV at ss.
 
 C1
-  Thresholds bench: the worst threshold error is 3.03 mV at ff_cold (row ``threshold_error``, met).
+  Thresholds bench: the worst threshold error is 3.06 mV at ff_cold (row ``threshold_error``, met).
 
 C2
   Blanking bench as for R9, and the ``logic`` bench's late-bias case: zero strobes.
@@ -431,4 +424,57 @@ Trials
 Third round results
 ~~~~~~~~~~~~~~~~~~~
 
-THIRD_ROUND_PLACEHOLDER
+The figures below come from ``.ci/run`` on a clean clone of commit 71d7327 (signoff 1.6c), run on
+25 December 2026 at the four corners, unless another run is named.
+
+R17
+  Every KLayout run of the Makefile's layout target and of the flow script now has a temporary folder
+  of its own. The faults groups of both configurations, which build the layout twice side by side,
+  passed in ``.ci/run`` on clean clones of commits 0e11e76 and 71d7327.
+
+R18 and R23
+  The model now keeps the first stage's output and the second stage as states, with each comparator's
+  own trip and the output buffer's delay growing as the second stage crosses slowly
+  (``doc/blocks/model.rst``). Its line times follow the extracted array within 26.4 to 42.0 ps at the
+  30 dispersion points and within 75.4 to 113.6 ps at every crossing of rail ramps of 2 to 100 mV/ns,
+  against 399 to 777 ps on the droop-slope ramp alone before. The rows ``model_point_error`` (missed at
+  tt, ss_hot and ff_cold) and ``model_ramp_error`` (missed at ss_cold) stay in ``signoff/pending``
+  after three attempts (``doc/failures/model_state.rst``). The model's agreement on dispersion is
+  11.0 ps at tt (locked row ``model_agreement``, met). The held-out waveforms were not run here.
+
+R19
+  The records check 10,006 to 10,018 strobes and 12,052 to 12,324 crossings at the corners with no
+  failure (rows ``records``, ``records_crossings`` and ``records_strobes``, met). The line's edge
+  after the true crossing spreads by 2.0 ns at tt, 4.6 ns at ss_hot, 6.3 ns at ss_cold and 2.4 ns at
+  ff_cold (``records_latency_ps``).
+
+R20
+  Extracted dispersion 249.5 ps at tt, 347.2 ps at ss_hot, 402.1 ps at ss_cold and 220.2 ps at ff_cold,
+  with the 1.5 um tail kept from the headroom attempts (row ``dispersion``, out of reach, pending).
+  The stage split at ss_cold, on commit 3556f49, is in ``doc/failures/comparator_dispersion.rst``.
+  signoff reads each of the lock's ``out_of_reach`` entries as a file name, so it reports the three
+  text records as missing files; the row is pending either way.
+
+R21
+  mirror_headroom is met (8.7 mV at ss_hot) by a 1.5 um tail and a 1.75 um high-side limit, which also
+  lowered the dispersion at every corner. pair_headroom (-181 mV), tail_headroom (-40 mV),
+  tail_saturation (82.9 %), x_low_rest (326 mV), x_high_rest (415 mV) and tap_kick (6.80 mV ns) carry
+  ``out_of_reach`` with three attempt records each in ``doc/attempts/`` and stay pending. All
+  attempts are listed in ``doc/blocks/comparator.rst``.
+
+R24
+  The DC trips put the rail thresholds 0.06 to 3.06 mV from nominal over the levels and corners (the
+  datasheet's threshold table).
+
+R25
+  The checker takes its thresholds from the table's trips. 30 to 44 turns of the rail a corner came
+  within 0.1 mV of a trip and were counted apart (``records_grazes``). A second failure of the
+  checker, an order fault where a strobe was matched to the earlier crossing of an excused pair, is
+  described in ``doc/failures/model_state.rst``.
+
+R26
+  u's slope 50 to 150 ps after each grid step is printed in the model bench's log, and the drive is
+  fitted to the times at which u reaches -60 to 50 mV after each grid step and on the fitting ramps.
+
+R27
+  Every ramp holds 10 ns at 0.92 V and at 1.26 V before it turns; no ramp grazes a tap.

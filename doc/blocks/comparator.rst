@@ -160,9 +160,9 @@ rests at every corner with 200 mV of overdrive, where they are wider still, and 
 Results
 -------
 
-The figures below are from ``.ci/run`` on a clean clone of commit bf4606d, at tt, with the array
-simulated from its extracted layout except where the bench holds the comparator as a schematic. The
-corner figures are in the README.
+The figures below are from ``.ci/run`` on a clean clone of commit 71d7327, at tt, with the 1.5 um tail
+of the headroom attempts and the array simulated from its extracted layout except where the bench holds
+the comparator as a schematic. The corner figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -171,22 +171,22 @@ corner figures are in the README.
      - tt
      - Budget or row
    * - pooled dispersion, extracted
-     - 252 ps
+     - 249.5 ps
      - 250 ps budget (schematic), 150 ps stretch, 300 ps row
    * - mean delay at 20 mV, extracted
-     - 0.56 ns
+     - 0.55 ns
      - 1.0 ns budget, 1.5 ns row
    * - systematic trip error, extracted
-     - 0.92 mV
+     - 0.94 mV
      - 2 mV
    * - offset sigma, 50 samples, extracted
-     - 3.64 mV
+     - 3.41 mV
      - 4.2 mV budget, 6 mV row
    * - block current at the trip, schematic
      - 0.25 % of the tail
      - 5 %
    * - NBIAS kick, extracted
-     - 0.47 mV
+     - 0.32 mV
      - 1 mV
    * - power of the whole front end (droop bench), extracted
      - 1.70 mW

@@ -148,7 +148,96 @@ go either way, and is counted apart. The overflow flag must never rise.
 Results
 -------
 
-RESULTS_PLACEHOLDER
+From ``.ci/run`` on a clean clone of commit 71d7327, 25 December 2026. Each corner's model was fitted on
+the extracted array at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_disp_ps
+     - transistor_disp_ps
+     - model_error_ps
+     - point_error_ps
+     - ramp_error_ps
+     - grid_error_ps
+   * - tt
+     - 260.0
+     - 249.0
+     - 11.0
+     - 30.8
+     - 75.4
+     - 42.9
+   * - ss_hot
+     - 359.7
+     - 345.1
+     - 14.6
+     - 39.4
+     - 98.7
+     - 40.4
+   * - ss_cold
+     - 423.9
+     - 402.8
+     - 21.1
+     - 26.4
+     - 113.6
+     - 36.7
+   * - ff_cold
+     - 212.8
+     - 220.4
+     - 7.6
+     - 42.0
+     - 76.5
+     - 77.5
+
+The specification holds the model's agreement to 30 ps at tt (met). The project's rows hold every point
+to 30 ps (``model_point_error``) and every ramp crossing to 100 ps (``model_ramp_error``) at every corner.
+Both are missed at some corners after three attempts and stay in ``signoff/pending``;
+``doc/failures/model_state.rst`` gives the attempts and the cause. On the landed integral model the
+droop-slope ramp alone was 399 to 777 ps out, and held-out slow rising ramps up to 3.4 ns.
+
+.. list-table:: Long droop records, seeds 20261225 and 20261226 with 5,000 strobes each
+   :header-rows: 1
+
+   * - Corner
+     - Crossings
+     - Strobes checked
+     - Failures
+     - Excused pairs
+     - Grazes
+     - Latency spread (ns)
+   * - tt
+     - 12,324
+     - 10,014
+     - 0
+     - 1,155
+     - 44
+     - 2.0
+   * - ss_hot
+     - 12,130
+     - 10,018
+     - 0
+     - 1,056
+     - 33
+     - 4.6
+   * - ss_cold
+     - 12,052
+     - 10,006
+     - 0
+     - 1,023
+     - 30
+     - 6.3
+   * - ff_cold
+     - 12,212
+     - 10,016
+     - 0
+     - 1,098
+     - 37
+     - 2.4
+
+With the second stage's replica sink drawn as wide as its sink, the planted fault ``replica_sink_width``,
+the model's dispersion rises to 641 ps at tt and 484 ps at ff_cold, and ``model_dispersion_held`` catches
+it (same run).
 
 Limits
 ------
