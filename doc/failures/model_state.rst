@@ -63,10 +63,10 @@ Cause of the remaining error
 ----------------------------
 
 The first stage is one capacitance with one drive curve per direction. On the falling edge the y-gated
-limit on x sets the slew, and the drive that fits the falling steps does not give the same lag on a
-slow ramp. At ff_cold the fit of the falling edge's first stage leaves 17 to 25 ps rms over the levels
-of u, and the falling steps of TAP3 missed by 42 to 46 ps whatever weight the ramps had in the second
-stage's fit (0.3 to 1.0, with the buffer delay over slope or over its root), in trials on the saved
-waveforms of ``.ci/run`` of commit 0e11e76. At ss_cold the misses move between the steps and the ramps
-as the weight changes. The buffer's delay depends on y's slope through the first inverter, for which
-the second stage's state stands in only as far as y follows p.
+limit on x sets the slew, and the drive that fits the falling steps does not give the same lag on a slow
+ramp. At ff_cold the fit of the falling edge's first stage leaves 15.5 to 23.2 ps rms over the levels of
+u (``.ci/run`` of commit 71d7327), and the falling steps of TAP3 missed by 42 to 46 ps whatever weight
+the ramps had in the second stage's fit (0.3 to 1.0, with the buffer delay over slope or over its root),
+in trials on the saved waveforms of ``.ci/run`` of commit 0e11e76. At ss_cold the misses move between
+the steps and the ramps as the weight changes. The buffer's delay depends on y's slope through the first
+inverter, for which the second stage's state stands in only as far as y follows p.
