@@ -28,7 +28,7 @@ GRID_TAPS = dispersion_steps.TAPS
 REST_NS = dispersion_steps.REST_NS
 DIVIDER = 2.0 / 3.0
 
-# Rail ramps, mV/ns: the first two characterise the model, the rest test it
+# Rail ramps, mV/ns: the fitting ones characterise the model, the test ones check it
 FIT_SLOPES = (1.5, 12.0, 40.0)
 TEST_SLOPES = (2.0, 5.7, 20.0, 100.0)
 RAIL_HIGH = 1.26
@@ -79,11 +79,11 @@ def step_sequence(overdrives):
     return points, steps, end_ns
 
 
-def ramp_sequence(slopes, start_ns=0.0):
+def ramp_sequence(slopes):
     """Rail ramps of each slope (mV/ns) down through every tap and back, held at each turn, at CMP_IN."""
     high, low = RAIL_HIGH * DIVIDER, RAIL_LOW * DIVIDER
-    time_ns = start_ns + REST_NS
-    points = [(start_ns, high), (time_ns, high)]
+    time_ns = REST_NS
+    points = [(0.0, high), (time_ns, high)]
     turns = []
     for slope in slopes:
         span = (RAIL_HIGH - RAIL_LOW) / (slope * 1e-3)
@@ -222,11 +222,10 @@ def column(sweep, node):
 
 def level_crossing(x, y, level):
     """x where y first crosses level upwards, by linear interpolation, or None."""
-    above = np.flatnonzero((y[:-1] < level) & (y[1:] >= level))
-    if above.size == 0:
-        return None
-    i = above[0]
-    return float(x[i] + (level - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+    for when, direction in crossings(x, y, level, x[0], x[-1]):
+        if direction > 0:
+            return when
+    return None
 
 
 def comparators_at_rest(coarse, fine, vdda):
@@ -561,7 +560,7 @@ def main():
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi}/{name}.osdi\n" for name in OSDI))
 
-    # Build the grid with its fitting ramps, the dispersion points and the test ramps
+    # Build the grid, the fitting ramps, the dispersion points and the test ramps
     grid_points, grid_steps, grid_end = step_sequence(GRID_MV)
     fit_points, fit_turns, fit_end = ramp_sequence(FIT_SLOPES)
     test_points, test_steps, test_end = step_sequence(POINTS_MV)
@@ -601,9 +600,9 @@ def main():
     except MeasureError as error:
         fail(str(error))
 
-    # Print u's slope just after each grid step, the pair's drive that the fit starts from
+    # Print u's slope just after each grid step, which the pair's drive sets
     progress("model: u's slope 50 to 150 ps after each grid step (mV/ps)")
-    for step, event in zip(grid_steps, steps_events):
+    for step in grid_steps:
         u = np.interp(step.step_ns * 1e-9 + np.array([50e-12, 150e-12]), grid_waves.time,
                       grid_waves.column(f"xarray.xc{step.comparator}_x") -
                       grid_waves.column(f"xarray.xc{step.comparator}_d"))

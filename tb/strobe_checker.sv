@@ -122,8 +122,6 @@ module strobe_checker (
     started = 1'b1;
   endtask
 
-  // Crossings next to a turn within GRAZE_VOLTS of a trip are excused
-
   task automatic record(int level, bit up);
     if (mode != ACTIVE) return;
     cross_time.push_back($realtime);
@@ -134,13 +132,15 @@ module strobe_checker (
     crossings++;
   endtask
 
+  // Excuse the crossings next to a turn within GRAZE_VOLTS of a trip
   task automatic check_turn(real turn_volts);
-    int index;
+    int  index;
+    real distance;
 
     for (int level = 0; level < 8; level++) begin
       graze_next[level] = 1'b0;
-      if (turn_volts * DIVIDER - threshold[level] * DIVIDER < GRAZE_VOLTS &&
-          threshold[level] * DIVIDER - turn_volts * DIVIDER < GRAZE_VOLTS && mode == ACTIVE) begin
+      distance = turn_volts * DIVIDER - threshold[level] * DIVIDER;
+      if (distance < GRAZE_VOLTS && -distance < GRAZE_VOLTS && mode == ACTIVE) begin
         grazes++;
         graze_next[level] = 1'b1;
         index = cross_level.size() - 1;
