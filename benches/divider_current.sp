@@ -1,4 +1,4 @@
-divider current, ratio and settling
+Divider current, ratio and settling into the input mux
 
 * Drive supplies and controls
 vdd vdd 0 {vdd}
@@ -13,6 +13,7 @@ rrail railsource rail 10
 * Load divider with mux and comparators
 xdiv rail div 0 divider
 xmux div pad sel out vdd 0 input_mux
+.include circuits/input_mux.sp
 * Estimated load of eight comparator inputs and wiring
 cload out 0 0.3p
 
@@ -26,7 +27,7 @@ meas tran railamps find i(vrail) at=4.9n
 meas tran railpin find v(rail) at=4.9n
 meas tran divstart find v(div) at=4.9n
 let rail_current = -railamps*1e6
-let ratio_error = (divstart - railpin*2/3)*1e3
+let ratio_error = abs(divstart - railpin*2/3)*1e3
 echo "rail_current_ua = $&rail_current"
 echo "div_ratio_error_mv = $&ratio_error"
 
@@ -36,6 +37,14 @@ let level = divstart + 0.632*(divend - divstart)
 meas tran divcross when v(div)=$&level fall=1 from=5n
 let div_tau = (divcross - 5.015n)*1e9
 echo "div_tau_ns = $&div_tau"
+
+* Measure the lag at the mux output
+meas tran outstart find v(out) at=4.9n
+meas tran outend find v(out) at=59n
+let level = outstart + 0.632*(outend - outstart)
+meas tran outcross when v(out)=$&level fall=1 from=5n
+let lag = (outcross - 5.015n)*1e9
+echo "mux_lag_ns = $&lag"
 .endc
 
 .end

@@ -12,7 +12,4 @@ xbot2 bot12 bot23 vssa rppd w=2u l=20.5u
 xbot3 bot23 bot34 vssa rppd w=2u l=20.5u
 xbot4 bot34 vssa vssa rppd w=2u l=20.5u
 
-* Estimated wire load of the route to the mux
-cwirediv div vssa 5f
-
 .ends divider

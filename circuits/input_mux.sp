@@ -16,7 +16,4 @@ xdivp out sel div vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u
 xpadn out sel pad vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpadp out selb pad vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* Estimated wire load of the route to the comparator array
-cwireout out vssa 20f
-
 .ends input_mux

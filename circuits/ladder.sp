@@ -28,14 +28,4 @@ xdec4 tap4 vssa cap_cmim w=32u l=32u
 xdec5 tap5 vssa cap_cmim w=32u l=32u
 xdec6 tap6 vssa cap_cmim w=32u l=32u
 
-* Estimated wire loads of the routes to the comparators
-cwire0 tap0 vssa 10f
-cwire1 tap1 vssa 10f
-cwire2 tap2 vssa 10f
-cwire3 tap3 vssa 10f
-cwire4 tap4 vssa 10f
-cwire5 tap5 vssa 10f
-cwire6 tap6 vssa 10f
-cwire7 tap7 vssa 10f
-
 .ends ladder
