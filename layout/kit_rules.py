@@ -235,10 +235,10 @@ def farthest_points(nplus, ties, limit):
     return worst.max(), (worst > limit + EPSILON_DBU) | unsure
 
 
-def latchup(layout, top):
+def latchup(layout, top, passive=False):
     # Derive N+ and ties in the substrate as the kit's KLayout DRC deck does in its 7.2 Latch-up table
     activ = shapes(layout, top, ACTIV)
-    if activ.is_empty():
+    if activ.is_empty() and not passive:
         raise RuleError(f"Activ {ACTIV[0]}/{ACTIV[1]} has no shapes under {top.name}")
     psd = shapes(layout, top, PSD)
     substrate = db.Region(top.bbox()) - shapes(layout, top, NWELL) - shapes(layout, top, PWELL_BLOCK)
@@ -246,6 +246,10 @@ def latchup(layout, top):
     ties = activ & psd & substrate
     progress(f"{nplus.count()} N+ areas outside NWell, {ties.count()} substrate ties")
     if nplus.is_empty():
+        # A block of resistors and capacitors alone has no N+ area, so none can be untied.
+        if passive:
+            progress("LU.b: no N+ area outside NWell in this passive block, none untied")
+            return 0, 0.0
         raise RuleError("no N+ active outside NWell, so LU.b has nothing to measure")
     if ties.is_empty():
         raise RuleError(f"{nplus.count()} N+ areas outside NWell and no substrate tie at all")
@@ -326,12 +330,12 @@ def check_netlist(path, layout, top):
     progress(f"netlist {path} matches the cell's {len(ports)} port labels")
 
 
-def measure(path, top_name, netlist=None):
+def measure(path, top_name, netlist=None, passive=False):
     layout, top = load(path, top_name)
     progress(f"read {path}, top cell {top_name}, {layout.dbu * 1000:g} nm grid")
     if netlist is not None:
         check_netlist(netlist, layout, top)
-    untied, worst = latchup(layout, top)
+    untied, worst = latchup(layout, top, passive)
     counts = wide_metal(layout, top)
 
     figures = {"lub_untied": untied, "lub_worst_um": round(worst, 3),
@@ -346,10 +350,12 @@ def main():
     parser.add_argument("gds", type=Path)
     parser.add_argument("top", help="top cell name")
     parser.add_argument("--netlist", type=Path, help="extracted netlist whose ports the cell must label")
+    parser.add_argument("--passive", action="store_true",
+                        help="the block draws no transistors, so a layout without N+ has no untied N+ area")
     arguments = parser.parse_args()
 
     try:
-        figures = measure(arguments.gds, arguments.top, arguments.netlist)
+        figures = measure(arguments.gds, arguments.top, arguments.netlist, arguments.passive)
     except RuleError as error:
         print(f"kit_rules: error: {error}", file=sys.stderr)
         return 1

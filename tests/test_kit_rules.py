@@ -73,17 +73,17 @@ def write_gds(path, shapes, top="dut", child_at=(0, 0), dbu=0.001):
     layout.write(str(path))
 
 
-def run_script(gds, top):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(gds), top], capture_output=True, text=True)
+def run_script(gds, top, options=()):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(gds), top, *options], capture_output=True, text=True)
     print(result.stdout, end="")
     print(result.stderr, end="")
     return result
 
 
-def run(tmp_path, shapes, top="dut", asked_top=None, child_at=(0, 0), dbu=0.001):
+def run(tmp_path, shapes, top="dut", asked_top=None, child_at=(0, 0), dbu=0.001, options=()):
     gds = tmp_path / "case.gds"
     write_gds(gds, shapes, top, child_at, dbu)
-    return run_script(gds, asked_top or top)
+    return run_script(gds, asked_top or top, options)
 
 
 def figures(result):
@@ -242,6 +242,32 @@ def test_pplus_in_nwell_is_no_tie(tmp_path):
 def test_no_nplus_fails(tmp_path):
     print("LU.b: only a tie, no N+ to measure")
     assert_cannot_measure(run(tmp_path, tie(0, 0, 1, 10) + wire(0, 20, 1, 21)), "no N+ active")
+
+
+def test_passive_block_without_nplus_has_none_untied(tmp_path):
+    print("LU.b: passive block, only a tie")
+    values = figures(run(tmp_path, tie(0, 0, 1, 10) + wire(0, 20, 1, 21), options=["--passive"]))
+    assert (values["lub_untied"], values["lub_worst_um"]) == (0, 0)
+
+
+def test_passive_block_without_activ_has_none_untied(tmp_path):
+    print("LU.b: passive block, metal only")
+    values = figures(run(tmp_path, wire(0, 20, 1, 21), options=["--passive"]))
+    assert (values["lub_untied"], values["lub_worst_um"]) == (0, 0)
+
+
+def test_passive_block_still_measures_its_nplus(tmp_path):
+    print("LU.b: passive block with N+ 25 um from its tie")
+    values = figures(run(tmp_path, tie(0, 0, 1, 10) + nplus(26, 4, 27, 6) + wire(0, 20, 1, 21),
+                         options=["--passive"]))
+    assert values["lub_untied"] == 1
+    assert values["lub_worst_um"] == pytest.approx(26.0, abs=0.002)
+
+
+def test_passive_block_with_nplus_and_no_tie_fails(tmp_path):
+    print("LU.b: passive block with N+ and no tie")
+    result = run(tmp_path, nplus(16, 4, 17, 6) + wire(0, 20, 1, 21), options=["--passive"])
+    assert_cannot_measure(result, "no substrate tie")
 
 
 # Metal1 wide lines
