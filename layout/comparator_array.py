@@ -6,8 +6,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (LAYERS, Device, box, contacts, finish, hwire, label, layout, ntap, ptap,  # noqa: E402
-                     snap, um, via, via_row, vwire)
+from drawing import (LAYERS, Device, box, column_via, contacts, extend_column, finish, hwire, label,  # noqa: E402
+                     layout, ntap, ptap, snap, um, via, via_row, vwire)
 
 # Device sizes as in the netlists, (w, l, ng) in um with w the total width, or (w, l)
 CORE_LOW = {
@@ -144,25 +144,11 @@ def gate_strap(cell, devices, side="top", extend=()):
     return x1, x2, y
 
 
-def column_via(cell, device, index, y):
-    """Via1 on a contact column, with a Metal1 landing."""
-    x, y = device.columns[index], snap(y)
-    box(cell, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    return x
-
-
 def bar(cell, taps, y, reach=(), width=0.3):
     """Metal2 bar at y over the given (device, column) taps, reaching out to the x in reach."""
     xs = [column_via(cell, device, index, y) for device, index in taps] + list(reach)
     hwire(cell, "Metal2", min(xs) - 0.15, max(xs) + 0.15, y, width)
     return xs
-
-
-def extend_column(cell, device, index, y, width=0.16):
-    """Run a contact column's Metal1 on to y."""
-    x = device.columns[index]
-    box(cell, "Metal1", x - width / 2, min(y, device.bottom), x + width / 2, max(y, device.top))
 
 
 def bus_island(cell, x1, x2):

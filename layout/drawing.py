@@ -93,6 +93,20 @@ class Device:
         self.columns = [(b.left + b.right) / 2000 for b in merged("Metal1")]
 
 
+def column_via(cell, device, index, y):
+    """Via1 on a contact column, with a Metal1 landing."""
+    x, y = device.columns[index], snap(y)
+    box(cell, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    return x
+
+
+def extend_column(cell, device, index, y, width=0.16):
+    """Run a contact column's Metal1 on to y."""
+    x = device.columns[index]
+    box(cell, "Metal1", x - width / 2, min(y, device.bottom), x + width / 2, max(y, device.top))
+
+
 def ptap(cell, x1, y1, x2, y2):
     box(cell, "Activ", x1, y1, x2, y2)
     box(cell, "pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
