@@ -157,7 +157,8 @@ def render(top, path):
     view.max_hier()
     extent = top.dbbox().enlarged(5.0, 2.0)
     view.zoom_box(extent)
-    view.save_image(path, 1600, round(1600 * extent.height() / extent.width()))
+    width = min(1600, round(800 * extent.width() / extent.height()))
+    view.save_image(path, width, round(width * extent.height() / extent.width()))
 
 
 def finish(top, gds_path, png_path):
