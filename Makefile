@@ -32,11 +32,24 @@ pytest:
 	$(PYTHON) -m pytest -p no:cacheprovider tests
 
 # Full sign-off of every configuration
+# The configurations run side by side, since the drawn blocks' runs are short beside the
+# droop monitor's, and each prints its log when all have ended.
 signoff: cosim layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/logs/$$name.log"; \
+	  { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || { echo "signoff: $$config failed" >&2; failed=1; }; \
+	done; \
+	exit $$failed
 
 # One bench at one corner while designing
 sim: cosim layout

@@ -96,59 +96,101 @@ Sizes
      - 250 ohm segments, 1.75 kohm in all, about 107 uA from the references
    * - ladder
      - cap_cmim on tap1 to tap6
-     - 67 um by 67 um, 6.7 pF
-     - kick peak within 1 mV at the low-capacitance corner
+     - 32 um by 32 um, about 1.55 pF each, 9.3 pF in all
+     - the most that fits the 10 pF budget for tap decoupling, spread evenly over the six inner taps
 
-The mux PMOS carries almost all of the current, because the NMOS sees at most 0.48 V of gate drive against a body-raised threshold at 1.08 V. Wider PMOS devices lower the on-resistance but add gate charge and junction capacitance on OUT, which the divider must also charge. The mux switches only at a change of test mode, so the select inverter is small. The schematics carry estimated wire loads of 5 fF on DIV, 20 fF on OUT and 10 fF on each tap.
+The mux PMOS carries almost all of the current, because the NMOS sees at most 0.48 V of gate drive against a body-raised threshold at 1.08 V. Wider PMOS devices lower the on-resistance but add gate charge and junction capacitance on OUT, which the divider must also charge. The mux switches only at a change of test mode, so the select inverter is small.
 
 A comparator input that switches pushes a charge Q into its tap (about 6 fC for a 30 fF coupling and a 0.2 V step). The full integral of the tap disturbance is Q times the tap resistance to the references, about 1.3 mV ns at tap1 and tap6 and 2.6 mV ns at tap3, whatever the decoupling. The MIM lowers the peak (about Q/C) and spreads the disturbance over the ladder time constant, so less of it falls inside the 2 ns after the kick. To lower the integral itself you must lower the segment resistance or the kick.
 
-Estimated areas
----------------
+Layout
+------
 
-These are device areas with spacing, before routing.
+Each block is drawn by its own klayout.db script in ``layout/``, which places the kit's SG13_dev PCells one at a time and wires them by hand, with the helpers it shares with the comparator array in ``layout/drawing.py``. ``make layout`` draws all four blocks into ``build/gds/`` and their pictures into ``doc/blocks/``, and ``make layout-ladder`` (or ``layout-divider``, ``layout-input_mux``) draws one. Each block has its own configuration, ``signoff/ladder.toml``, ``signoff/divider.toml`` and ``signoff/input_mux.toml``, which runs the kit's DRC deck, matches the layout against the netlist, extracts the wiring capacitance and simulates the extracted block at the four corners. The droop monitor's configuration gives every block its ``layout`` key, so every bench that includes the front end simulates the extracted divider, mux, ladder and array together.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Size (um)
      - Area (um²)
-     - Note
-   * - divider
-     - 450
-     - six 2 um by 21.4 um resistors on a 3 um pitch
-   * - input_mux
-     - 200
-     - both PMOS devices share one n-well
+     - Wiring (fF)
+     - Row on the block alone
    * - ladder
-     - 28 000
-     - the six MIM plates (27 000 um²) dominate; they lie between Metal5 and TopMetal1 and can be placed over other circuitry
+     - 70.0 by 109.2
+     - 7,640
+     - 150
+     - tap_error, at most 1 mV
+   * - divider
+     - 23.4 by 26.2
+     - 613
+     - 55
+     - ratio_error, at most 0.5 mV, and rail_current, at most 100 uA
+   * - input_mux
+     - 9.0 by 11.0
+     - 99
+     - 15
+     - mux_ron, at most 3 kohm
+
+Each configuration also carries an area row and the project's LU.b and wide-metal rows from ``layout/kit_rules.py``. The ladder and divider draw no transistors, so their rule bench runs with ``--passive``, which counts a layout without N+ as having no untied N+ area.
+
+Ladder
+~~~~~~
+
+.. image:: ladder.png
+   :alt: The drawn ladder, the resistor row with its tap pins at the top and the six MIM capacitors in two columns below
+
+The sixteen 2 um by 3.59 um rppd units stand in one row at a 3.4 um pitch: a dummy, the two units of segment 0, the two of segment 1 and so on to segment 6, and a dummy. The current runs up through the even segments and down through the odd ones, so each inner tap joins the contact heads of its four units in one straight Metal1 and Metal2 bar, above the row for taps 0, 2, 4 and 6 and below it for taps 1, 3, 5 and 7. Every tap has its own Metal3 line, run in the gap between two units, to a pin on Metal3 at the top edge. The pins read tap0 to tap7 from left to right, the order of the comparator array's tap pins, so the eight tap wires can run straight. No metal lies over a working unit's body. Each dummy has its two heads shorted and tied to the substrate, so LVS drops it.
+
+tap0 and tap7 carry the whole ladder current of 96 to 117 uA. Each reaches its pin on a 3.9 to 5.7 um wide Metal3 plate with fields of Via1 and Via2 cuts, about 0.4 ohm at typical from the script's count of squares and cuts. That moves every tap by at most 0.05 mV.
+
+The six decoupling MIMs, 32 um by 32 um each and 9.3 pF in all, sit in two columns of three on one Metal5 bottom plate below the row. tap1 to tap3 are in the left column and tap4 to tap6 in the right, with tap1 and tap6 nearest the row, so that no cap's track crosses another tap's line. Each top plate leaves on TopMetal1 at the outer side, steps down to Metal2 and joins its tap's Metal3 line, which runs under the bottom plate to the row. A strip of substrate tie under the plate's top edge ties the bottom plate, the dummies and the substrate to VSSA.
+
+Divider
+~~~~~~~
+
+.. image:: divider.png
+   :alt: The drawn divider, eight rppd units in one row with the rail and div pins at the top and the ground tie at the bottom
+
+The six 2 um by 20.5 um rppd units and two dummies stand in one row at a 3 um pitch, in the order dummy B A B B A B dummy, where A is a unit of the top third (RAIL to DIV) and B a unit of the bottom two thirds (DIV to VSSA). Both arms have their centroid at the middle of the row, so a linear gradient of sheet resistance moves them alike and leaves the ratio. The two A units are joined by a Metal2 track under the row, and the four B units in series by Metal1 straps between neighbours and two Metal2 tracks. RAIL and DIV rise from their units on 2 um wide Metal1 to Metal3 pins at the top edge, and VSSA is labelled on the Metal2 strip over the substrate tie at the bottom. The dummies are shorted end to end on Metal1 and tied down to the same strip.
+
+Input mux
+~~~~~~~~~
+
+.. image:: input_mux.png
+   :alt: The drawn input mux, the PMOS row in its well above the NMOS row, with the out pin at the right edge
+
+The PMOS row sits in one NWell with its tie along the VDDA rail at the top: from left to right the select inverter's PMOS, the DIV gate's 20 um PMOS and the PAD gate's 20 um PMOS. The NMOS row lies below it, over a substrate tie along the full-width VSSA rail. Each 1 um NMOS sits under its PMOS with its two contact columns in line with the PMOS's first two, so they join on Metal1 with no further wiring. OUT is one 0.3 um Metal2 bar across the drain columns of both PMOS devices, taken up at the right edge to a Metal4 pin, so it can meet the comparator array's CMP_IN pin, which is on Metal4 at the array's left edge. SEL and its inverse run as two nested Metal2 loops on the left side. The extracted OUT carries 6 fF of wiring, most of it between the interleaved columns of the wide PMOS devices.
 
 Benches
 -------
 
-Each bench is a plain ngspice deck in ``benches/``, listed in ``signoff/droop_monitor.toml``. Run one at one corner with ``make sim BENCH=mux_ron CORNER=tt``. ``signoff run`` runs ``mux_ron`` for its row ``mux_ron`` and leaves ``divider_current`` and ``ladder_kick`` out, since no row reads them: the divider's current is judged by the ``droop`` bench's ``rail_current`` row and the ladder's thresholds by the ``thresholds`` bench, so these two stay design aids. Every bench feeds the rail through 10 ohm and the references through 5 ohm. A 50 ohm reference feed drops about 5 mV at each end of the ladder and shrinks the thresholds, so you should keep the feed at a few ohms.
+Each bench is a plain ngspice deck in ``benches/``. Run one at one corner with ``signoff sim signoff/divider.toml divider_current --corner tt`` (or the ladder's and the mux's configuration and bench). Every bench feeds the rail through 10 ohm and the references through 5 ohm. A 50 ohm reference feed drops about 5 mV at each end of the ladder and shrinks the thresholds, so you should keep the feed at a few ohms.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - Configuration
      - Stimulus and load
      - Figures
    * - divider_current
-     - RAIL at 1.26 V, stepped down 20 mV at 5 ns with a 30 ps edge. DIV drives the input mux (sel low) and 0.3 pF on OUT.
-     - rail_current_ua, div_ratio_error_mv (DIV less 2/3 of the rail pin), div_tau_ns (step to 63.2% at DIV)
+     - divider
+     - RAIL at 1.26 V, stepped down 20 mV at 5 ns with a 30 ps edge. DIV drives the input mux (sel low, the mux as its netlist) and 0.3 pF on OUT.
+     - rail_current_ua, div_ratio_error_mv (magnitude of DIV less 2/3 of the rail pin), div_tau_ns (step to 63.2% at DIV), mux_lag_ns (step to 63.2% at OUT)
    * - mux_ron
-     - Each selection held 1 mV across with the input swept from 0.60 to 0.87 V in 5 mV steps, current read at the input. A second copy is driven by the divider into 0.3 pF with the same rail step.
-     - mux_ron_kohm (worst of both selections), mux_lag_ns (rail step to 63.2% at OUT)
+     - input_mux, droop_monitor
+     - Each selection held 1 mV across with the input swept from 0.60 to 0.87 V in 5 mV steps, current read at the input.
+     - mux_ron_kohm (worst of both selections)
    * - ladder_kick
+     - ladder
      - 30 fF from tap1, tap3 and tap6 to a node that steps 0.2 V in 30 ps and back 40 ns later, one tap every 100 ns.
      - ladder_current_ua, tap_error_mv (worst static tap against 0.640 + 0.026667 k), tap_kick_mvns (worst integral over 2 ns), tap_kick_peak_mv, tap_kick_total_mvns (integral until settled)
 
 Results
 -------
 
-The figures below are from ``signoff sim`` runs of each bench at each corner on 24 December 2026, schematic netlists, no mismatch.
+The figures below are from CI_RUN, extracted netlists, no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -167,28 +209,28 @@ The figures below are from ``signoff sim`` runs of each bench at each corner on 
      - 87.3
    * - divider_current
      - div_ratio_error_mv
-     - -0.001
-     - 0.000
-     - -0.001
-     - -0.001
+     - 0.0009
+     - 0.0004
+     - 0.0009
+     - 0.0013
    * - divider_current
      - div_tau_ns
-     - 1.40
+     - 1.32
+     - 1.47
+     - 1.44
+     - 1.18
+   * - divider_current
+     - mux_lag_ns
+     - 1.39
      - 1.56
-     - 1.52
-     - 1.25
+     - 1.53
+     - 1.24
    * - mux_ron
      - mux_ron_kohm
      - 0.88
      - 1.08
      - 2.79
      - 0.58
-   * - mux_ron
-     - mux_lag_ns
-     - 1.47
-     - 1.65
-     - 1.62
-     - 1.31
    * - ladder_kick
      - ladder_current_ua
      - 106.3
@@ -203,23 +245,37 @@ The figures below are from ``signoff sim`` runs of each bench at each corner on 
      - 0.59
    * - ladder_kick
      - tap_kick_mvns
-     - 0.86
-     - 0.85
-     - 0.84
-     - 0.87
+     - 1.81
+     - 1.83
+     - 1.82
+     - 1.77
    * - ladder_kick
      - tap_kick_peak_mv
-     - 0.88
-     - 0.80
-     - 0.80
-     - 0.97
+     - 3.51
+     - 3.24
+     - 3.24
+     - 3.83
    * - ladder_kick
      - tap_kick_total_mvns
-     - 2.63
-     - 2.92
-     - 2.88
-     - 2.35
+     - 2.58
+     - 2.85
+     - 2.81
+     - 2.33
 
-The rail current stays below the specification's 100 uA at every corner, and the mux stays below 3 kohm at ss_cold. The static tap error is the drop of the ladder current in the two 5 ohm feeds, so it is largest at tap0 and tap7 and smallest at the middle of the ladder.
+The rail current stays below the specification's 100 uA at every corner, and the mux stays below 3 kohm at ss_cold, 7 % under the limit. The static tap error is the drop of the ladder current in the two 5 ohm feeds, so it is largest at tap0 and tap7 and smallest at the middle of the ladder. The ratio error of a few microvolts is the mux's leakage through the divider, because the extraction gives the units no resistance of their own wiring.
 
-Note that the mux lag is measured from the rail, so it includes the divider. The droop ramp (5.67 mV/ns after the divider) reaches OUT 1.3 to 1.7 ns late, depending on the corner, and the delay is the same for every threshold.
+Note that the mux lag is measured from the rail, so it includes the divider. The droop ramp (5.67 mV/ns after the divider) reaches OUT 1.2 to 1.6 ns late, depending on the corner, and the delay is the same for every threshold.
+
+Tap kick
+--------
+
+The ``ladder_kick`` figures come from the 1.55 pF on each inner tap. A kick of 6 fC raises its tap by about Q/C, 3.2 to 3.8 mV at the peak, and the ladder's 250 ohm segments settle it in a few nanoseconds. The full integral of the disturbance is Q times the tap's resistance to the references, about 1.3 mV ns at tap1 and tap6 and 2.6 mV ns at tap3, whatever the decoupling, so the decoupling only decides how much of it falls inside the 2 ns after the kick. To lower the integral itself you must lower the segment resistance or the kick.
+
+In the whole front end, the project's row ``tap_kick`` (the ``dispersion`` bench's TAP3 integral over 2 ns, with every comparator switching) reads 4.59 to 6.77 mV ns on the extracted ladder and array (CI_RUN), against 0.3 mV ns. It read 4.60 to 6.80 mV ns with the ladder as its netlist, so the drawn decoupling behaves as its netlist does. The row stays out of reach with its three recorded attempts (``doc/attempts/tap_kick_*.rst``), because the charge comes from the input pairs and not from the ladder.
+
+Offset on the drawn front end
+-----------------------------
+
+With the passives drawn, the ``offset`` bench's 50 samples give a sigma of 3.85 mV at the comparator input and 5.94 mV at the rail (CI_RUN), where the same bench gave 3.41 and 5.11 mV with the passives as netlists (``signoff sim`` of the offset bench at tt on commit af83f3b, rerun for this comparison on 25 December 2026). Both stay inside the specification's 6 and 9 mV.
+
+The move is a new draw, not a change of the circuit. The kit's mismatch models draw each device's deviation in the order of the simulated netlist, and the extracted blocks list their devices in another order, so sample k of one netlist is a different die from sample k of the other. Per sample, the two runs are uncorrelated (correlation -0.02 at the comparator and 0.00 at the rail), and the comparator's own offset moved too, although the array did not change. A sigma from 50 samples carries about 10 % of statistical error, so two independent sets differ by 14 % on the average, and these two differ by 13 and 16 %.
