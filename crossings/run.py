@@ -37,8 +37,8 @@ SHOWN = {
     "trip": ["trip_tap0_mv", "trip_tap3_mv", "trip_tap7_mv"],
     "headroom": ["pair_margin_mv", "mirror_margin_mv", "tail_margin_mv", "x_low_rest_mv", "x_high_rest_mv", "trip_mv"],
     "ladder_kick": ["ladder_current_ua", "tap_error_mv", "tap_kick_mvns", "tap_kick_peak_mv"],
-    "mux_ron": ["mux_lag_ns"],
-    "divider_current": ["rail_current_ua", "div_ratio_error_mv", "div_tau_ns"],
+    "mux_ron": [],
+    "divider_current": ["rail_current_ua", "div_ratio_error_mv", "div_tau_ns", "mux_lag_ns"],
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

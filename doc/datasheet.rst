@@ -153,12 +153,12 @@ from them. A source resistance of 50 ohm moves the end thresholds by about 5 mV.
 Electrical characteristics
 --------------------------
 
-The figures come from ``.ci/run`` on a clean clone of commit 71d7327, run on 25 December 2026 at the
+The figures come from ``.ci/run`` on a clean clone of commit 38e640e, run on 25 December 2026 at the
 four corners below, unless a row names another run. Min, typical and max are over the corners, and
-typical is tt. The source column says what was simulated: "extracted" is the comparator array's
-netlist as extracted from its drawn layout (wiring capacitance), with the divider, mux and ladder as
-schematics, "schematic" is a bench that holds its block as a schematic, "model" is the real-number
-model, and "RTL" and "routed" are the logic.
+typical is tt. The source column says what was simulated: "extracted" is the front end's netlists as
+extracted from the drawn array, ladder, divider and mux (wiring capacitance), with the wires between
+the blocks as estimated loads, "schematic" is a bench that holds its block as a schematic, "model" is
+the real-number model, and "RTL" and "routed" are the logic.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,7 @@ model, and "RTL" and "routed" are the logic.
      - Limit
    * - Delay dispersion, 20 to 200 mV overdrive, both edges, TAP0 to TAP7
      - 220
-     - 250
+     - 249
      - 402
      - ps
      - extracted
@@ -223,14 +223,14 @@ model, and "RTL" and "routed" are the logic.
      - 0.4 (missed)
    * - Offset sigma at the comparator input, 50 samples at tt
      -
-     - 3.41
+     - 3.85
      -
      - mV
      - extracted
      - 6
    * - Threshold sigma referred to the rail, 50 samples at tt
      -
-     - 5.11
+     - 5.94
      -
      - mV
      - extracted
@@ -268,7 +268,7 @@ model, and "RTL" and "routed" are the logic.
      - 0.88
      - 2.79
      - kohm
-     - schematic
+     - extracted
      - 3
    * - NBIAS disturbance, every comparator switching
      - 0.24
@@ -278,9 +278,9 @@ model, and "RTL" and "routed" are the logic.
      - extracted
      - 1
    * - TAP3 disturbance integral, 2 ns after a step
-     - 4.60
-     - 5.64
-     - 6.80
+     - 4.59
+     - 5.62
+     - 6.77
      - mV ns
      - extracted
      - 0.3 (missed)
@@ -306,34 +306,34 @@ model, and "RTL" and "routed" are the logic.
      - extracted
      - 0
    * - Model dispersion on the same points
-     - 213
-     - 260
+     - 202
+     - 261
      - 424
      - ps
      - model
      - 300 (missed at ss_hot, ss_cold)
    * - Model against transistors, dispersion difference
-     - 7.6
-     - 11.0
-     - 21.1
+     - 12.0
+     - 12.0
+     - 21.6
      - ps
      - model
      - 30 at tt
    * - Model against transistors, worst line time at the 30 points
-     - 26.4
-     - 30.8
+     - 26.5
+     - 31.1
      - 42.0
      - ps
      - model
      - 30 (project row, missed at tt, ss_hot, ff_cold)
    * - Model against transistors, worst line time on rail ramps of 2 to 100 mV/ns
-     - 75.4
-     - 75.4
-     - 113.6
+     - 65.2
+     - 111.5
+     - 117.7
      - ps
      - model
-     - 100 (project row, missed at ss_cold)
-   * - Long droop records: strobe errors in at least 10,006 strobes and 12,052 crossings
+     - 100 (project row, missed at tt, ss_cold)
+   * - Long droop records: strobe errors in at least 10,002 strobes and 12,054 crossings
      - 0
      - 0
      - 0
@@ -380,8 +380,8 @@ Comparator delay
 
 The delay is measured from CMP_IN crossing the tap's voltage to THERMk crossing VDDA/2, for steps with
 a 30 ps edge from 100 mV on the far side, and it is the mean over TAP0, TAP3 and TAP7 (``model`` bench,
-extracted array). Over 20 to 200 mV of overdrive the delay spreads by 220 ps at ff_cold and 250 ps at
-tt, within the specification's 300 ps, but by 347 ps at ss_hot and 402 ps at ss_cold. At 1.08 V the
+extracted array). Over 20 to 200 mV of overdrive the delay spreads by 220 ps at ff_cold and 249 ps at
+tt, within the specification's 300 ps, but by 346 ps at ss_hot and 402 ps at ss_cold. At 1.08 V the
 first stage's output rests some 275 to 415 mV from the trip and the output buffer is slow on the
 second stage's small-overdrive edge. At a 1.08 V supply, expect up to 402 ps of delay spread in your
 droop records.
@@ -406,7 +406,7 @@ Line latency on a ramp
 
 The time from the rail crossing a level's nominal threshold to THERMk crossing VDDA/2, on rail ramps
 of 2, 5.7, 20 and 100 mV/ns from 1.26 V down through every threshold to 0.92 V and back (``model``
-bench, extracted array). On a slow ramp most of the latency is the comparator's own lag and its
+bench, extracted array and ladder). On a slow ramp most of the latency is the comparator's own lag and its
 threshold error divided by the slope, so it grows as the ramp slows. Subtract the latency at your
 droop's slope from the TDC's stamp to correct a record for the static part. What is left is the
 spread over levels (the shaded band) and the dispersion over overdrive above.
@@ -481,12 +481,12 @@ Offset
 .. image:: datasheet_offset.png
    :alt: Histogram of the offset at threshold 3 of 50 mismatch samples, at the comparator and referred to the rail
 
-Fifty fixed-seed mismatch samples at tt (``offset`` bench), at threshold 3: 3.41 mV sigma at the
-comparator input and 5.11 mV referred to the rail, through the divider, mux, ladder and comparator.
+Fifty fixed-seed mismatch samples at tt (``offset`` bench), at threshold 3: 3.85 mV sigma at the
+comparator input and 5.94 mV referred to the rail, through the divider, mux, ladder and comparator.
 
 Note the margins at the ends of the range. A 1.26 V rail is only 20 mV above threshold 7 (13.3 mV at
-the comparator). That is 3.9 sigma of the rail-referred offset, and about 3.3 sigma once the
-systematic threshold error of up to 3 mV is taken off, so roughly one part in two thousand leaves
+the comparator). That is 3.4 sigma of the rail-referred offset, and about 2.9 sigma once the
+systematic threshold error of up to 3 mV is taken off, so roughly one part in five hundred leaves
 THERM7 low while the rail rests at 1.26 V. At 0.92 V the rail is 40 mV below threshold 0, which leaves more
 margin. If your rail rests at the top of the range, expect THERM7 to stay low on such parts, so that a
 droop from there starts with code 6.
@@ -505,19 +505,67 @@ in ``doc/blocks/model.rst``.
 Layout
 ------
 
+The front end's four analog blocks are drawn, each by its own klayout.db script in ``layout/``, and
+each passes the PDK's DRC deck and matches its netlist in LVS in its own configuration (``.ci/run`` on a clean clone of commit 38e640e). Every
+bench of the droop monitor simulates the four extracted netlists together (wiring capacitance). The
+wires between the blocks are still estimated loads in ``circuits/droop_monitor.sp`` until the blocks
+are placed as one macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um²)
+     - Configuration
+   * - comparator_array
+     - 299.8 by 37.9
+     - 11,350
+     - ``signoff/comparator_array.toml``
+   * - ladder
+     - 70.0 by 109.2
+     - 7,640
+     - ``signoff/ladder.toml``
+   * - divider
+     - 23.4 by 26.2
+     - 613
+     - ``signoff/divider.toml``
+   * - input_mux
+     - 9.0 by 11.0
+     - 99
+     - ``signoff/input_mux.toml``
+
 .. image:: blocks/comparator_array.png
    :alt: The drawn comparator array
 
-The comparator array is drawn by ``layout/comparator_array.py``: eight comparator slices at one pitch,
-four on each side of the bias mirror, with the input pairs in common centroid. It measures 299.8 by
-37.9 um (11,350 um²), passes the PDK's DRC deck and matches its netlist in LVS (configuration
-``comparator_array``, same CI run). The taps enter from the bottom edge and the thermometer lines leave
-from the top. ``doc/blocks/comparator_array.rst`` describes the floorplan.
+The comparator array holds eight comparator slices at one pitch, four on each side of the bias mirror,
+with the input pairs in common centroid. The taps enter from the bottom edge and the thermometer lines
+leave from the top. ``doc/blocks/comparator_array.rst`` describes the floorplan.
+
+.. image:: blocks/ladder.png
+   :alt: The drawn ladder, the resistor row with its tap pins at the top and the six MIM capacitors below
+
+The ladder's sixteen unit resistors (a dummy at each end) stand in one row with the tap pins at its
+top edge in the array's tap order, tap0 to tap7 from left to right, and its six decoupling MIMs (9.3 pF)
+in two columns below the row.
+
+.. image:: blocks/divider.png
+   :alt: The drawn divider, eight rppd units in one row
+
+The divider's six unit resistors stand in one row between two dummies, the top third's two units
+interleaved with the bottom two thirds' four about the row's centre, so a gradient moves both arms
+alike.
+
+.. image:: blocks/input_mux.png
+   :alt: The drawn input mux
+
+The mux holds its two transmission gates and the select inverter, with CMP_IN on one short bar to a
+Metal4 pin at its right edge. ``doc/blocks/passives.rst`` describes the ladder, divider and mux.
 
 Limits found
 ------------
 
-* Dispersion misses the 300 ps limit at the 1.08 V corners (347 ps at ss_hot, 402 ps at ss_cold). The
+* Dispersion misses the 300 ps limit at the 1.08 V corners (346 ps at ss_hot, 402 ps at ss_cold). The
   design attempts and the stage split at ss_cold are in ``doc/failures/comparator_dispersion.rst``.
 * The kick that the switching comparators put on the taps is 4.6 to 6.8 mV ns on TAP3, against a
   budget of 0.3 mV ns. A crossing within a few nanoseconds of another level's crossing sees its
@@ -527,6 +575,6 @@ Limits found
 * Power at fast devices, 1.32 V and -20 C with slow passives is 2.10 mW (``make crossings``, recorded
   in ``doc/crossings.rst``); the power figure above is at tt.
 * The mux on-resistance at ss_cold is 2.79 kohm, 7 % under its 3 kohm budget.
-* The model's line times differ from the extracted array's by up to 42 ps on steps and 114 ps on rail
-  ramps (``doc/blocks/model.rst``), and the records' line latency spreads by 2.0 to 6.3 ns over their
+* The model's line times differ from the extracted array's by up to 42 ps on steps and 118 ps on rail
+  ramps (``doc/blocks/model.rst``), and the records' line latency spreads by 1.9 to 6.3 ns over their
   crossings, most of it the slope dependence plotted above.

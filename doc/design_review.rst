@@ -478,3 +478,44 @@ R26
 
 R27
   Every ramp holds 10 ns at 0.92 V and at 1.26 V before it turns; no ramp grazes a tap.
+
+Drawn front end
+---------------
+
+The ladder, divider and input mux are now drawn, and every bench of the droop monitor simulates them
+extracted with the comparator array. The figures below come from ``.ci/run`` on a clean clone of commit
+38e640e (signoff 1.6c), run on 25 December 2026 at the four corners. They stand beside the figures of
+commit 71d7327 above, which had the three blocks as netlists.
+
+R4 and R7
+  The TAP3 disturbance integral on the extracted ladder and its drawn 9.3 pF of decoupling is 4.59 to
+  6.77 mV ns (row ``tap_kick``, out of reach, pending), against 4.60 to 6.80 mV ns with the ladder as a
+  netlist. NBIAS moves by 0.24 to 0.42 mV (row ``nbias_kick``, met).
+
+R12
+  The extracted mux measures 0.58 to 2.79 kohm over 0.60 to 0.87 V, both in its own configuration and in
+  the droop monitor's (row ``mux_ron``, met), the same as its netlist.
+
+R20
+  Extracted dispersion 249.3 ps at tt, 346.0 ps at ss_hot, 402.1 ps at ss_cold and 220.1 ps at ff_cold
+  (row ``dispersion``, out of reach, pending). The lock's ``out_of_reach`` now names the three records
+  ``doc/attempts/dispersion_03.rst`` to ``dispersion_05.rst``, and signoff reads them as files.
+
+C1
+  The worst rail threshold error is 3.06 mV at ff_cold (row ``threshold_error``, met), the same as with
+  the passives as netlists.
+
+Offset
+  The 50 mismatch samples give 3.85 mV at the comparator and 5.94 mV at the rail (rows
+  ``offset_sigma`` and ``offset_sigma_rail``, met), against 3.41 and 5.11 mV before. The extracted
+  netlists list their devices in another order, so the fixed seeds draw other dice
+  (``doc/blocks/passives.rst``).
+
+Model
+  The ramp error at tt rose from 75.4 to 111.5 ps (row ``model_ramp_error``, out of reach, pending).
+  In a rerun at tt with the ladder's former netlist, the transistors' line times differed by at most
+  1 ps and the model's by up to 60 ps, because the drive fit moved (``doc/blocks/model.rst``).
+
+Faults
+  Two tap wires crossed in the ladder's layout script fail LVS in ``signoff/ladder.toml``. The four
+  earlier faults are caught as before (README).

@@ -148,8 +148,8 @@ go either way, and is counted apart. The overflow flag must never rise.
 Results
 -------
 
-From ``.ci/run`` on a clean clone of commit 71d7327, 25 December 2026. Each corner's model was fitted on
-the extracted array at that corner.
+From ``.ci/run`` on a clean clone of commit 38e640e, 25 December 2026. Each corner's model was fitted on
+the extracted array and ladder at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -162,33 +162,33 @@ the extracted array at that corner.
      - ramp_error_ps
      - grid_error_ps
    * - tt
-     - 260.0
-     - 249.0
-     - 11.0
-     - 30.8
-     - 75.4
-     - 42.9
+     - 260.9
+     - 248.9
+     - 12.0
+     - 31.1
+     - 111.5
+     - 32.4
    * - ss_hot
-     - 359.7
-     - 345.1
+     - 359.6
+     - 345.0
      - 14.6
      - 39.4
-     - 98.7
-     - 40.4
+     - 76.9
+     - 40.6
    * - ss_cold
-     - 423.9
-     - 402.8
-     - 21.1
-     - 26.4
-     - 113.6
+     - 424.2
+     - 402.6
+     - 21.6
+     - 26.5
+     - 117.7
      - 36.7
    * - ff_cold
-     - 212.8
-     - 220.4
-     - 7.6
+     - 202.1
+     - 220.3
+     - 18.2
      - 42.0
-     - 76.5
-     - 77.5
+     - 65.2
+     - 39.9
 
 The specification holds the model's agreement to 30 ps at tt (met). The project's rows hold every point
 to 30 ps (``model_point_error``) and every ramp crossing to 100 ps (``model_ramp_error``) at every corner.
@@ -207,24 +207,24 @@ droop-slope ramp alone was 399 to 777 ps out, and held-out slow rising ramps up 
      - Grazes
      - Latency spread (ns)
    * - tt
-     - 12,324
+     - 12,312
      - 10,014
      - 0
-     - 1,155
+     - 1,149
      - 44
-     - 2.0
+     - 1.9
    * - ss_hot
-     - 12,130
-     - 10,018
+     - 12,106
+     - 10,008
      - 0
-     - 1,056
+     - 1,049
      - 33
      - 4.6
    * - ss_cold
-     - 12,052
-     - 10,006
+     - 12,054
+     - 10,002
      - 0
-     - 1,023
+     - 1,026
      - 30
      - 6.3
    * - ff_cold
@@ -236,8 +236,23 @@ droop-slope ramp alone was 399 to 777 ps out, and held-out slow rising ramps up 
      - 2.4
 
 With the second stage's replica sink drawn as wide as its sink, the planted fault ``replica_sink_width``,
-the model's dispersion rises to 641 ps at tt and 484 ps at ff_cold, and ``model_dispersion_held`` catches
+the model's dispersion rises to 641 ps at tt and 494 ps at ff_cold, and ``model_dispersion_held`` catches
 it (same run).
+
+Ramp error and the fit
+~~~~~~~~~~~~~~~~~~~~~~
+
+With the ladder drawn, the ramp error at tt went from 75.4 ps (``.ci/run`` of commit 71d7327) to
+111.5 ps, past its 24.6 ps of margin, and at the other corners it moved by 4 to 22 ps either way. The
+transistors did not cause it. Two runs of the model bench at tt on commit 38e640e, with the ladder as
+its netlist in place of its layout, gave 75.4 ps with the netlist's former estimated tap loads of 10 fF
+and 111.5 ps without them, the same as the extracted ladder. Between those two runs the transistors'
+line times on the test ramps differ by at most 1 ps, while the model's differ by up to 60 ps, the most
+on the 5.7 mV/ns falling ramp at comparators 1 to 3. The two tables have the same trips and transfer
+curves. Of their 240 fitted drive knots, half moved by less than 0.04 %, but a few moved by up to 95 %,
+so the fit of the first stage's drive is poorly conditioned at some knots, and the held-out ramps show
+it. The row stays out of reach and pending, and a fit that is less sensitive to its inputs belongs with
+the next attempt on the model.
 
 Limits
 ------

@@ -190,7 +190,7 @@ Each bench is a plain ngspice deck in ``benches/``. Run one at one corner with `
 Results
 -------
 
-The figures below are from CI_RUN, extracted netlists, no mismatch.
+The figures below are from ``.ci/run`` on a clean clone of commit 38e640e, run on 25 December 2026, extracted netlists, no mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -271,11 +271,11 @@ Tap kick
 
 The ``ladder_kick`` figures come from the 1.55 pF on each inner tap. A kick of 6 fC raises its tap by about Q/C, 3.2 to 3.8 mV at the peak, and the ladder's 250 ohm segments settle it in a few nanoseconds. The full integral of the disturbance is Q times the tap's resistance to the references, about 1.3 mV ns at tap1 and tap6 and 2.6 mV ns at tap3, whatever the decoupling, so the decoupling only decides how much of it falls inside the 2 ns after the kick. To lower the integral itself you must lower the segment resistance or the kick.
 
-In the whole front end, the project's row ``tap_kick`` (the ``dispersion`` bench's TAP3 integral over 2 ns, with every comparator switching) reads 4.59 to 6.77 mV ns on the extracted ladder and array (CI_RUN), against 0.3 mV ns. It read 4.60 to 6.80 mV ns with the ladder as its netlist, so the drawn decoupling behaves as its netlist does. The row stays out of reach with its three recorded attempts (``doc/attempts/tap_kick_*.rst``), because the charge comes from the input pairs and not from the ladder.
+In the whole front end, the project's row ``tap_kick`` (the ``dispersion`` bench's TAP3 integral over 2 ns, with every comparator switching) reads 4.59 to 6.77 mV ns on the extracted ladder and array (``.ci/run`` on a clean clone of commit 38e640e), against 0.3 mV ns. It read 4.60 to 6.80 mV ns with the ladder as its netlist, so the drawn decoupling behaves as its netlist does. The row stays out of reach with its three recorded attempts (``doc/attempts/tap_kick_*.rst``), because the charge comes from the input pairs and not from the ladder.
 
 Offset on the drawn front end
 -----------------------------
 
-With the passives drawn, the ``offset`` bench's 50 samples give a sigma of 3.85 mV at the comparator input and 5.94 mV at the rail (CI_RUN), where the same bench gave 3.41 and 5.11 mV with the passives as netlists (``signoff sim`` of the offset bench at tt on commit af83f3b, rerun for this comparison on 25 December 2026). Both stay inside the specification's 6 and 9 mV.
+With the passives drawn, the ``offset`` bench's 50 samples give a sigma of 3.85 mV at the comparator input and 5.94 mV at the rail (``.ci/run`` on a clean clone of commit 38e640e), where the same bench gave 3.41 and 5.11 mV with the passives as netlists (``signoff sim`` of the offset bench at tt on commit af83f3b, rerun for this comparison on 25 December 2026). Both stay inside the specification's 6 and 9 mV.
 
 The move is a new draw, not a change of the circuit. The kit's mismatch models draw each device's deviation in the order of the simulated netlist, and the extracted blocks list their devices in another order, so sample k of one netlist is a different die from sample k of the other. Per sample, the two runs are uncorrelated (correlation -0.02 at the comparator and 0.00 at the rail), and the comparator's own offset moved too, although the array did not change. A sigma from 50 samples carries about 10 % of statistical error, so two independent sets differ by 14 % on the average, and these two differ by 13 and 16 %.
