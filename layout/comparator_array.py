@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import (LAYERS, Device, box, column_via, contacts, extend_column, finish, hwire, label,  # noqa: E402
-                     layout, ntap, ptap, snap, um, via, via_row, vwire)
+                     layout, mos, ntap, ptap, snap, um, via, via_row, vwire)
 
 # Device sizes as in the netlists, (w, l, ng) in um with w the total width, or (w, l)
 CORE_LOW = {
@@ -155,13 +155,6 @@ def bus_island(cell, x1, x2):
     box(cell, "Metal3", x1, VSS_BUS[0] + 0.6, x2, VSS_BUS[1] - 0.6)
     via_row(cell, "Via2", x1, x2, VSS_BUS[0] + 1.0)
     via_row(cell, "Via3", x1, x2, VSS_BUS[1] - 1.0)
-
-
-def mos(cell, kind, size, x, y, fingers=None):
-    """A MOS PCell of the table's size, or of the given number of its fingers."""
-    w, l, ng = size
-    count = ng if fingers is None else fingers
-    return Device(cell, kind, x, y, w=f"{w / ng * count:.4g}u", l=f"{l:.4g}u", ng=str(count))
 
 
 def poly_bar(cell, devices, y, contacts=()):

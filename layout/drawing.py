@@ -93,6 +93,13 @@ class Device:
         self.columns = [(b.left + b.right) / 2000 for b in merged("Metal1")]
 
 
+def mos(cell, kind, size, x, y, fingers=None):
+    """A MOS PCell of the table's size, or of the given number of its fingers."""
+    w, l, ng = size
+    count = ng if fingers is None else fingers
+    return Device(cell, kind, x, y, w=f"{w / ng * count:.4g}u", l=f"{l:.4g}u", ng=str(count))
+
+
 def column_via(cell, device, index, y):
     """Via1 on a contact column, with a Metal1 landing."""
     x, y = device.columns[index], snap(y)

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (Device, box, column_via, extend_column, finish, hwire, label, layout, ntap,  # noqa: E402
+from drawing import (box, column_via, extend_column, finish, hwire, label, layout, mos, ntap,  # noqa: E402
                      ptap, via, vwire)
 
 # Device sizes as in the netlist, (w, l, ng) in um with w the total width
@@ -39,11 +39,6 @@ SELB_X = 0.9
 INV_X = 1.5
 DIV_X = 2.91
 PAD_X = DIV_X + 2.84
-
-
-def mos(cell, kind, name, x, y):
-    w, l, ng = SIZES[name]
-    return Device(cell, kind, x, y, w=f"{w:.4g}u", l=f"{l:.4g}u", ng=str(ng))
 
 
 def gate_strap(cell, device, side):
@@ -86,12 +81,12 @@ def draw():
     top = layout.create_cell("input_mux")
 
     # place each PMOS straight over its NMOS, the NMOS columns under the PMOS's first two
-    inv_n = mos(top, "nmos", "xinvn", INV_X, N_TOP - SIZES["xinvn"][0])
-    inv_p = mos(top, "pmos", "xinvp", INV_X, P_BOTTOM)
-    div_n = mos(top, "nmos", "xdivn", DIV_X, N_TOP - SIZES["xdivn"][0])
-    div_p = mos(top, "pmos", "xdivp", DIV_X, P_BOTTOM)
-    pad_n = mos(top, "nmos", "xpadn", PAD_X, N_TOP - SIZES["xpadn"][0])
-    pad_p = mos(top, "pmos", "xpadp", PAD_X, P_BOTTOM)
+    inv_n = mos(top, "nmos", SIZES["xinvn"], INV_X, N_TOP - SIZES["xinvn"][0])
+    inv_p = mos(top, "pmos", SIZES["xinvp"], INV_X, P_BOTTOM)
+    div_n = mos(top, "nmos", SIZES["xdivn"], DIV_X, N_TOP - SIZES["xdivn"][0])
+    div_p = mos(top, "pmos", SIZES["xdivp"], DIV_X, P_BOTTOM)
+    pad_n = mos(top, "nmos", SIZES["xpadn"], PAD_X, N_TOP - SIZES["xpadn"][0])
+    pad_p = mos(top, "pmos", SIZES["xpadp"], PAD_X, P_BOTTOM)
     right = pad_p.right + 0.9
 
     # tie the substrate and the well along the rails
