@@ -3,8 +3,9 @@ Droop monitor datasheet
 
 The droop monitor watches the core rail of an accelerator die in IHP SG13G2 and reports every crossing
 of eight fixed thresholds, 40 mV apart from 0.96 V to 1.24 V. It gives you two views of each crossing.
-The eight thermometer lines THERM0 to THERM7 switch within a nanosecond of the crossing and
-are meant for your time-to-digital converter (TDC), which stamps them directly. Beside them, the
+The eight thermometer lines THERM0 to THERM7 follow the rail's crossings, with the latency given
+under `Line latency on a ramp`_, and are meant for your time-to-digital converter (TDC), which stamps
+them directly. Beside them, the
 synchronous logic turns the lines into one strobe per crossing with a 3-bit level code and a direction
 bit, on your 250 MHz clock, and in test mode it counts crossings per level.
 
@@ -72,7 +73,8 @@ Pins
      - 250 MHz logic clock
    * - rst_n
      - input
-     - active-low reset, asserted asynchronously and released on the clock
+     - active-low reset, asserted asynchronously and released on the clock. Hold rst_n low until VDDA
+       is within its operating range (see `Start-up and reset`_)
    * - test_en
      - input
      - test mode request, synchronised
@@ -406,12 +408,14 @@ Line latency on a ramp
 
 The time from the rail crossing a level's nominal threshold to THERMk crossing VDDA/2, on rail ramps
 of 2, 5.7, 20 and 100 mV/ns from 1.26 V down through every threshold to 0.92 V and back (``model``
-bench, extracted array and ladder). On a slow ramp most of the latency is the comparator's own lag and its
-threshold error divided by the slope, so it grows as the ramp slows. Subtract the latency at your
-droop's slope from the TDC's stamp to correct a record for the static part. What is left is the
-spread over levels (the shaded band) and the dispersion over overdrive above.
+bench, extracted array and ladder). The bench drives CMP_IN directly, at two thirds of the rail
+through 50 ohm, so the plot leaves out the divider and the input mux. Their lag adds to every
+latency that you measure from RAIL, so don't correct a record with this plot alone. On a slow ramp
+most of the plotted latency is the comparator's own lag and its threshold error divided by the
+slope, so it grows as the ramp slows. The spread over levels (the shaded band) and the dispersion
+over overdrive above come on top of the static part.
 
-In the same CI run, at tt the lines follow a 2 mV/ns fall by 2.27 ns on average (1.91 to 2.58 ns over
+In the same CI run, with CMP_IN driven directly, at tt the lines follow a 2 mV/ns fall by 2.27 ns on average (1.91 to 2.58 ns over
 the levels) and a 2 mV/ns rise by 0.83 ns, and a 100 mV/ns ramp by about 0.6 ns either way. At
 ss_cold the same figures are 2.88 ns, 2.10 ns and 0.79 ns. The rising edge is the quicker one at tt
 because every level trips 0.6 to 2.2 mV below its nominal threshold.
@@ -435,6 +439,10 @@ After rst_n is released, and again whenever bias_ok falls, the logic ignores the
 a replica of the tail sink in the bias mirror, so a late or slowly ramping IBIAS holds the logic blank
 until the comparators have current. While the logic is blank no event is queued, the queue is
 cleared and no strobe appears. Reset clears the counters and the overflow flag.
+
+Hold rst_n low until VDDA is within its operating range. BIAS_OK watches IBIAS, not VDDA. If rst_n is
+released while VDDA is still ramping slowly, the lines can rise after the settle time and give
+strobes without a crossing.
 
 Strobe, code and direction
 --------------------------
@@ -499,7 +507,8 @@ SystemVerilog simulations (Icarus). It takes RAIL and PAD as reals in volts and 
 eight lines. Each comparator follows its input with two states, the first stage's output and the second
 stage's, from its own trip, and its line flips after the output buffer's delay. The ``model`` bench
 fits the table at each corner on the extracted array. ``model/tables/tt.tbl`` is the table at tt. Give
-the table as the ``TABLE`` parameter or as ``+table=PATH``. The equations and the model's limits are
+the table as the ``TABLE`` parameter or as ``+table=PATH``. The model's divider is an ideal 2/3 with
+no lag, so on RAIL its lines lead the front end's by the lag of the divider and input mux. The equations and the model's limits are
 in ``doc/blocks/model.rst``.
 
 Layout

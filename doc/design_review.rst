@@ -519,3 +519,7 @@ Model
 Faults
   Two tap wires crossed in the ladder's layout script fail LVS in ``signoff/ladder.toml``. The four
   earlier faults are caught as before (README).
+
+Power-up and latency
+  The datasheet asks for rst_n held low until VDDA is in range, because BIAS_OK watches IBIAS only,
+  and says that its latency plot and the model leave out the divider and mux lag.

@@ -13,7 +13,7 @@ module droop_frontend_model #(
 
   localparam real DIVIDER_RATIO = 2.0 / 3.0;
 
-  // Divider and mux
+  // Divider and mux, ideal: no ratio error and no lag
   real comparator_in;
 
   assign comparator_in = mux_sel ? pad_volts : DIVIDER_RATIO * rail_volts;

@@ -264,7 +264,7 @@ The figures below are from ``.ci/run`` on a clean clone of commit 38e640e, run o
 
 The rail current stays below the specification's 100 uA at every corner, and the mux stays below 3 kohm at ss_cold, 7 % under the limit. The static tap error is the drop of the ladder current in the two 5 ohm feeds, so it is largest at tap0 and tap7 and smallest at the middle of the ladder. The ratio error of a few microvolts is the mux's leakage through the divider, because the extraction gives the units no resistance of their own wiring.
 
-Note that the mux lag is measured from the rail, so it includes the divider. The droop ramp (5.67 mV/ns after the divider) reaches OUT 1.2 to 1.6 ns late, depending on the corner, and the delay is the same for every threshold.
+Note that the mux lag is measured from the rail, so it includes the divider. It is the time to 63.2 % of a 20 mV step with the comparators' inputs and wiring taken as an estimated 0.3 pF at OUT; no bench here measures the lag in the whole front end. This lag is the same for every threshold and adds to every line latency measured from RAIL. The datasheet's latency plot leaves it out, because the ``model`` bench drives CMP_IN directly.
 
 Tap kick
 --------
