@@ -23,7 +23,7 @@ setup:
 # Regenerate the bench inputs that scripts write
 stimulus:
 	$(PYTHON) benches/dispersion_steps.py
-	$(PYTHON) benches/triangle_readout.py
+	$(PYTHON) benches/counter_readout.py
 
 # Unit tests of the measurement code and the logic
 test: pytest logic-test reset-test

@@ -17,6 +17,7 @@ ibias vdda ibias pwl(0 0 {ramp_start} 0 {ramp_start + ramp} {ibias})
 * A pulse that the logic sees moves MUX_SEL for one clock, and its mux blank ends about
 * 50 ns after the pulse, so the lines are watched for some 30 ns before the next one.
 vtest test_a 0 pulse(0 {vdd} {first_pulse} 50p 50p 1.95n {spacing})
+vcount count_a 0 0
 vaddr0 addr_a0 0 0
 vaddr1 addr_a1 0 0
 vaddr2 addr_a2 0 0

@@ -12,6 +12,7 @@ Droop through all eight thresholds with the logic in co-simulation
 vrail rail_src 0 pwl(0 1.26 {settle} 1.26 {settle + fall_ns} 0.92 {settle + fall_ns + rise_ns} 1.26)
 vpad pad_src 0 0.6
 vtest test_a 0 0
+vcount count_a 0 0
 vaddr0 addr_a0 0 0
 vaddr1 addr_a1 0 0
 vaddr2 addr_a2 0 0

@@ -1,5 +1,5 @@
 * Front end with the logic in co-simulation
-* The including deck supplies rail_src, pad_src, test_a, addr_a0 to addr_a3 and the IBIAS source.
+* The including deck supplies rail_src, pad_src, test_a, count_a, addr_a0 to addr_a3 and the IBIAS source.
 
 * supplies and references
 vdd vdda 0 {vdd}
@@ -49,12 +49,14 @@ vrst rst_a 0 pwl(0 0 20n 0 20.05n {vdd})
 .model droop_logic d_cosim simulation="ivlng" delay=1e-12
 + sim_args=["$ROOT/build/cosim/droop_logic.vvp"]
 
-ain [addr_a3 addr_a2 addr_a1 addr_a0 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 bias_ok test_a rst_a clk_a]
-+ [count_addr3 count_addr2 count_addr1 count_addr0 line7 line6 line5 line4 line3 line2 line1 line0
+ain [count_a addr_a3 addr_a2 addr_a1 addr_a0 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ bias_ok test_a rst_a clk_a]
++ [count_en count_addr3 count_addr2 count_addr1 count_addr0 line7 line6 line5 line4 line3 line2 line1 line0
 + bias_okd test_en rst_n clk] to_digital
-alogic [count_addr3 count_addr2 count_addr1 count_addr0 line7 line6 line5 line4 line3 line2 line1 line0
+alogic [count_en count_addr3 count_addr2 count_addr1 count_addr0 line7 line6 line5 line4 line3 line2 line1 line0
 + bias_okd test_en rst_n clk]
-+ [count_data7 count_data6 count_data5 count_data4 count_data3 count_data2 count_data1 count_data0
++ [count_data15 count_data14 count_data13 count_data12 count_data11 count_data10 count_data9 count_data8
++ count_data7 count_data6 count_data5 count_data4 count_data3 count_data2 count_data1 count_data0
 + overflow direction code2 code1 code0 strobe mux_seld] droop_logic
 aout [mux_seld] [mux_sel_a] to_analog
 

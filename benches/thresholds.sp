@@ -1,12 +1,16 @@
 Rail thresholds of the whole front end
 
+* reference feeds, 5 ohm each unless a run sets them
+.param reft_ohm=5
+.param refb_ohm=5
+
 * supplies, references and bias
 vdd vdda 0 {vdd}
 vtdc vtdc 0 {vdd}
 vreft reft_src 0 {vref_top}
-rreft reft_src reft 5
+rreft reft_src reft {reft_ohm}
 vrefb refb_src 0 {vref_bottom}
-rrefb refb_src refb 5
+rrefb refb_src refb {refb_ohm}
 ibias vdda ibias {ibias}
 
 * rail swept at 0.5 mV/ns from 0.94 to 1.26 V and back, through 10 ohm

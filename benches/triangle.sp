@@ -8,6 +8,7 @@ Test-mode triangle on the pad with the logic in co-simulation
 vrail rail_src 0 1.2
 vpad pad_src 0 pwl(0 0.6 {start} 0.6 {start + half} 0.87 {start + 2 * half} 0.6)
 vtest test_a 0 {vdd}
+vcount count_a 0 0
 ibias vdda ibias {ibias}
 .include benches/triangle_readout.inc
 .include benches/frontend_logic.inc
@@ -20,6 +21,7 @@ ibias vdda ibias {ibias}
 run
 eprvcd clk rst_n bias_okd strobe code2 code1 code0 direction overflow mux_seld
 + count_addr3 count_addr2 count_addr1 count_addr0
++ count_data15 count_data14 count_data13 count_data12 count_data11 count_data10 count_data9 count_data8
 + count_data7 count_data6 count_data5 count_data4 count_data3 count_data2 count_data1 count_data0 > logic.vcd
 quit
 .endc

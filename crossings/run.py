@@ -20,10 +20,6 @@ DOC = ROOT / "doc" / "crossings.rst"
 TABLE_START = ".. crossings table start"
 TABLE_END = ".. crossings table end"
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech" / "ngspice" / "models"
-OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
-STDCELL = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 BENCHES = ["dispersion", "droop", "trip", "headroom", "ladder_kick", "mux_ron", "divider_current"]
 
@@ -118,22 +114,33 @@ def bench_rows(config, bench):
 
 # Deck
 
+def kit():
+    """The kit's folder under PDK_ROOT, which must be set."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("error: PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+    return Path(root) / "ihp-sg13g2"
+
+
 def header(crossing, options, steps):
+    models = kit() / "libs.tech" / "ngspice" / "models"
+    osdi = kit() / "libs.tech" / "ngspice" / "osdi"
+    stdcell = kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     lines = [
         f"* crossing {crossing.name}: {crossing.describe()}",
         ".control",
-        *(f"pre_osdi {OSDI / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")),
+        *(f"pre_osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")),
         "pre_set num_threads=1",
         f"stop after {steps}",
         ".endc",
-        f".lib {MODELS / 'cornerMOSlv.lib'} mos_{crossing.process}",
-        f".lib {MODELS / 'cornerMOShv.lib'} mos_{crossing.process}",
-        f".lib {MODELS / 'cornerRES.lib'} res_{crossing.res}",
-        f".lib {MODELS / 'cornerCAP.lib'} cap_{crossing.cap}",
-        f".lib {MODELS / 'cornerHBT.lib'} hbt_{crossing.hbt}",
-        f".lib {MODELS / 'cornerDIO.lib'} dio_{crossing.process}",
-        f".include {MODELS / 'sg13g2_bondpad.lib'}",
-        f".include {STDCELL}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{crossing.process}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{crossing.process}",
+        f".lib {models / 'cornerRES.lib'} res_{crossing.res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{crossing.cap}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{crossing.hbt}",
+        f".lib {models / 'cornerDIO.lib'} dio_{crossing.process}",
+        f".include {models / 'sg13g2_bondpad.lib'}",
+        f".include {stdcell}",
         f".option seed=1 {options}".rstrip(),
         f".temp {crossing.temp:g}",
     ]
@@ -393,6 +400,7 @@ def main():
     parser.add_argument("--steps", type=int, default=STEP_LIMIT, help="accepted points allowed in one analysis")
     parser.add_argument("--doc", action="store_true", help=f"write the table into {DOC.relative_to(ROOT)}")
     arguments = parser.parse_args()
+    kit()
     crossings = [crossing for crossing in CROSSINGS if not arguments.crossing or crossing.name in arguments.crossing]
     benches = [bench for bench in BENCHES if not arguments.bench or bench in arguments.bench]
     if arguments.doc and (len(crossings), len(benches)) != (len(CROSSINGS), len(BENCHES)):

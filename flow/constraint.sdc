@@ -7,7 +7,7 @@ create_clock -name clk -period 4.0 [get_ports clk]
 
 # Model the surroundings
 set read_address [get_ports {count_addr[*]}]
-set async_inputs [get_ports {rst_n therm[*] test_en bias_ok}]
+set async_inputs [get_ports {rst_n therm[*] test_en count_en bias_ok}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
@@ -28,7 +28,7 @@ set_multicycle_path -hold 1 -from $read_address
 # Bound the asynchronous inputs
 set_input_delay -clock clk 0.0 $async_inputs
 
-# therm, test_en, bias_ok and the release of rst_n enter two-flop
+# therm, test_en, count_en, bias_ok and the release of rst_n enter two-flop
 # synchronisers, so only their wire delay is bounded and hold is not checked.
 set_max_delay -ignore_clock_latency 2.0 -from $async_inputs
 set_false_path -hold -from $async_inputs

@@ -100,6 +100,16 @@ def route_violations(reports, logs):
     return listed
 
 
+def cell_area(logs):
+    """Standard-cell area and utilisation of the finished design, from the flow's final report."""
+    found = re.findall(r"^Design area (\d+(?:\.\d+)?) um\^2 (\d+(?:\.\d+)?)% utilization\.$",
+                       require(logs / "6_report.log").read_text(), re.MULTILINE)
+    if not found:
+        raise ReportError("no design area in the final report log")
+    area, utilisation = found[-1]
+    return float(area), float(utilisation)
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: report.py WORK_DIR")
@@ -123,6 +133,7 @@ def main():
 
         print("report: counting route violations", flush=True)
         violations = route_violations(reports, logs)
+        area, utilisation = cell_area(logs)
     except ReportError as error:
         print(f"report: {error}", file=sys.stderr)
         sys.exit(1)
@@ -134,6 +145,8 @@ def main():
     print(f"setup_slack_ns = {min(slacks[corner]['setup'] for corner in CORNERS):.3f}")
     print(f"hold_slack_ns = {min(slacks[corner]['hold'] for corner in CORNERS):.3f}")
     print(f"route_violations = {violations}")
+    print(f"cell_area_um2 = {area:.0f}")
+    print(f"utilisation_pct = {utilisation:.0f}")
 
 
 if __name__ == "__main__":

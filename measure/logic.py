@@ -4,9 +4,9 @@ from measure import MeasureError
 from measure.vcd import Trace
 
 # Bits of the co-simulation wrapper's packed ports:
-# out[14:0] = {count_data[7:0], overflow, direction, code[2:0], strobe, mux_sel}
-# in[15:0] = {count_addr[3:0], therm[7:0], bias_ok, test_en, rst_n, clk}
-PORT_WIDTHS = {"in": 16, "out": 15}
+# out[22:0] = {count_data[15:0], overflow, direction, code[2:0], strobe, mux_sel}
+# in[16:0] = {count_en, count_addr[3:0], therm[7:0], bias_ok, test_en, rst_n, clk}
+PORT_WIDTHS = {"in": 17, "out": 23}
 SIGNALS = {
     "clk": ("in", 0, 0),
     "rst_n": ("in", 1, 1),
@@ -14,12 +14,13 @@ SIGNALS = {
     "bias_ok": ("in", 3, 3),
     "therm": ("in", 11, 4),
     "count_addr": ("in", 15, 12),
+    "count_en": ("in", 16, 16),
     "mux_sel": ("out", 0, 0),
     "strobe": ("out", 1, 1),
     "code": ("out", 4, 2),
     "direction": ("out", 5, 5),
     "overflow": ("out", 6, 6),
-    "count_data": ("out", 14, 7),
+    "count_data": ("out", 22, 7),
 }
 DEFAULT_VECTORS = {"in": "in", "out": "out"}
 

@@ -556,7 +556,9 @@ def main():
     vdda = float(vdd)
 
     # Set ngspice up for the kit in this folder
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    if not os.environ.get("PDK_ROOT"):
+        fail("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi}/{name}.osdi\n" for name in OSDI))
 

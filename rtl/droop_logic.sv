@@ -1,18 +1,19 @@
 // Droop crossing logic
 
 module droop_logic (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic [7:0] therm,
-  input  logic       test_en,
-  input  logic       bias_ok,
-  input  logic [3:0] count_addr,
-  output logic       mux_sel,
-  output logic       strobe,
-  output logic [2:0] code,
-  output logic       direction,
-  output logic       overflow,
-  output logic [7:0] count_data
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [7:0]  therm,
+  input  logic        test_en,
+  input  logic        count_en,
+  input  logic        bias_ok,
+  input  logic [3:0]  count_addr,
+  output logic        mux_sel,
+  output logic        strobe,
+  output logic [2:0]  code,
+  output logic        direction,
+  output logic        overflow,
+  output logic [15:0] count_data
 );
 
   // Ignore line changes for 256 clocks after reset release and after bias_ok
@@ -25,6 +26,13 @@ module droop_logic (
   localparam logic [3:0] MUX_BLANK_CLOCKS = 4'd8;
 
   localparam int QUEUE_DEPTH = 16;
+
+  // Counting sources, decided each clock from the synchronised test_en and count_en
+  localparam logic [1:0] SOURCE_NONE = 2'd0;
+  localparam logic [1:0] SOURCE_RAIL = 2'd1;
+  localparam logic [1:0] SOURCE_PAD  = 2'd2;
+
+  localparam logic [15:0] COUNT_FULL = 16'hffff;
   localparam logic [4:0] QUEUE_FULL = 5'd16;
 
   // Release reset synchronously
@@ -41,33 +49,37 @@ module droop_logic (
   // Synchronise the asynchronous inputs
   logic [7:0] therm_capture, therm_sync, therm_last;
   logic       test_en_capture, test_en_sync;
+  logic       count_en_capture, count_en_sync;
   logic       bias_ok_capture, bias_ok_sync;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      therm_capture   <= '0;
-      therm_sync      <= '0;
-      therm_last      <= '0;
-      test_en_capture <= 1'b0;
-      test_en_sync    <= 1'b0;
-      bias_ok_capture <= 1'b0;
-      bias_ok_sync    <= 1'b0;
+      therm_capture    <= '0;
+      therm_sync       <= '0;
+      therm_last       <= '0;
+      test_en_capture  <= 1'b0;
+      test_en_sync     <= 1'b0;
+      count_en_capture <= 1'b0;
+      count_en_sync    <= 1'b0;
+      bias_ok_capture  <= 1'b0;
+      bias_ok_sync     <= 1'b0;
     end else begin
-      therm_capture   <= therm;
-      therm_sync      <= therm_capture;
-      therm_last      <= therm_sync;
-      test_en_capture <= test_en;
-      test_en_sync    <= test_en_capture;
-      bias_ok_capture <= bias_ok;
-      bias_ok_sync    <= bias_ok_capture;
+      therm_capture    <= therm;
+      therm_sync       <= therm_capture;
+      therm_last       <= therm_sync;
+      test_en_capture  <= test_en;
+      test_en_sync     <= test_en_capture;
+      count_en_capture <= count_en;
+      count_en_sync    <= count_en_capture;
+      bias_ok_capture  <= bias_ok;
+      bias_ok_sync     <= bias_ok_capture;
     end
   end
 
   // Register the test mode
-  logic mode_change, test_entry;
+  logic mode_change;
 
   assign mode_change = test_en_sync != mux_sel;
-  assign test_entry  = test_en_sync && !mux_sel;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) mux_sel <= 1'b0;
@@ -209,19 +221,54 @@ module droop_logic (
     end
   end
 
-  // Count crossings in test mode
-  logic [15:0][7:0] counts;
-  logic [3:0]       count_index;
+  // Choose the counting source
+  // Test mode counts the pad and takes precedence; count_en alone counts the rail.
+  // A window is a run of clocks with one source. Its counters are cleared at
+  // its first clock that is not blank, so a source seen only during the mux's
+  // blank, as when test_en and count_en fall a clock apart, never clears them.
+  logic [1:0] source, last_source;
+  logic       counting, window_start, window_cleared, count_clear;
 
-  assign count_index = {code, direction};
+  assign source       = test_en_sync  ? SOURCE_PAD :
+                        count_en_sync ? SOURCE_RAIL : SOURCE_NONE;
+  assign counting     = source != SOURCE_NONE && !blank;
+  assign window_start = source != last_source;
+  assign count_clear  = counting && (window_start || !window_cleared);
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      counts <= '0;
-    end else if (test_entry) begin
-      counts <= '0;
-    end else if (mux_sel && strobe && counts[count_index] != 8'hff) begin
-      counts[count_index] <= counts[count_index] + 8'd1;
+      last_source    <= SOURCE_NONE;
+      window_cleared <= 1'b0;
+    end else begin
+      last_source    <= source;
+      window_cleared <= count_clear || (window_cleared && !window_start);
+    end
+  end
+
+  // Mark the strobes that count, beside the strobe register
+  logic count_strobe;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) count_strobe <= 1'b0;
+    else          count_strobe <= head_valid && counting;
+  end
+
+  // Count one clock after the strobe
+  // Each counter increments in place from its own bit of a one-hot enable, so
+  // neither the read mux nor a counter's carry lies on the strobe path.
+  logic [15:0]       count_hit;
+  logic [15:0][15:0] counts;
+
+  assign count_hit = count_strobe ? 16'd1 << {code, direction} : 16'd0;
+
+  for (genvar index = 0; index < 16; index++) begin : counter
+    always_ff @(posedge clk or negedge reset_n) begin
+      if (!reset_n)
+        counts[index] <= '0;
+      else if (count_clear)
+        counts[index] <= '0;
+      else if (count_hit[index] && counts[index] != COUNT_FULL)
+        counts[index] <= counts[index] + 16'd1;
     end
   end
 

@@ -13,6 +13,7 @@ vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {2n - edge} 4n)
 vrst rst_n 0 pwl(0 0 {release} 0 {release + edge} {vdd})
 vbias bias_ok 0 pwl(0 0 5n 0 {5n + edge} {vdd})
 vtest test_en 0 0
+vcount count_en 0 0
 va3 addr3 0 0
 va2 addr2 0 0
 va1 addr1 0 0
@@ -51,13 +52,15 @@ vt0 therm0 0 pwl(0 {vdd} {fall0} {vdd} {fall0 + edge} 0 {rise0} 0 {rise0 + edge}
 .model droop_logic d_cosim simulation="ivlng" delay=1e-12
 + sim_args=["$ROOT/build/cosim/droop_logic.vvp"]
 
-ain [addr3 addr2 addr1 addr0 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 bias_ok test_en rst_n clk]
-+ [d_addr3 d_addr2 d_addr1 d_addr0 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0
+ain [count_en addr3 addr2 addr1 addr0 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ bias_ok test_en rst_n clk]
++ [d_count_en d_addr3 d_addr2 d_addr1 d_addr0 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0
 + d_bias_ok d_test_en d_rst_n d_clk] to_digital
 
-alogic [d_addr3 d_addr2 d_addr1 d_addr0 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0
+alogic [d_count_en d_addr3 d_addr2 d_addr1 d_addr0 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0
 + d_bias_ok d_test_en d_rst_n d_clk]
-+ [d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0
++ [d_count15 d_count14 d_count13 d_count12 d_count11 d_count10 d_count9 d_count8
++ d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0
 + d_overflow d_direction d_code2 d_code1 d_code0 d_strobe d_mux_sel] droop_logic
 
 aout [d_overflow d_direction d_code2 d_code1 d_code0 d_strobe d_mux_sel]

@@ -5,7 +5,7 @@
 module droop_logic_tb;
 
   localparam real CLOCK_PERIOD = 4.0;
-  localparam int  WATCHDOG_CLOCKS = 100000;
+  localparam int  WATCHDOG_CLOCKS = 1000000;
   localparam int  SETTLE_WAIT = 300;
   localparam real STEP_NS = 0.02;
   localparam real EDGE_VOLTS_PER_NS = 0.4;
@@ -13,18 +13,20 @@ module droop_logic_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       test_en = 1'b0;
+  logic       count_en = 1'b0;
   logic       bias_ok = 1'b0;
   logic [3:0] count_addr = 4'd0;
   logic [7:0] therm;
   logic       mux_sel, strobe, direction, overflow;
   logic [2:0] code;
-  logic [7:0] count_data;
+  logic [15:0] count_data;
 
   droop_logic dut (
     .clk        (clk),
     .rst_n      (rst_n),
     .therm      (therm),
     .test_en    (test_en),
+    .count_en   (count_en),
     .bias_ok    (bias_ok),
     .count_addr (count_addr),
     .mux_sel    (mux_sel),
@@ -44,6 +46,7 @@ module droop_logic_tb;
   real        disturb_ns = 3.0;
   logic [7:0] model_therm;
   logic [7:0] disturb = 8'h00;
+  logic [7:0] forced_low = 8'h00;
 
   droop_frontend_model frontend (
     .rail_volts (rail_volts),
@@ -52,7 +55,8 @@ module droop_logic_tb;
     .therm      (model_therm)
   );
 
-  assign therm = model_therm & ~disturb;
+  // forced_low holds lines low on top of the model, for the saturation case
+  assign therm = model_therm & ~disturb & ~forced_low;
 
   // Pull six lines low for a few nanoseconds whenever mux_sel switches. This
   // stands for the input mux's switching transient, which the model lacks.
@@ -79,7 +83,7 @@ module droop_logic_tb;
   int          mux_rises = 0;
   bit          outputs_watched = 1'b0;
   bit          outputs_known = 1'b1;
-  logic [14:0] outputs;
+  logic [22:0] outputs;
 
   assign outputs = {count_data, overflow, direction, code, strobe, mux_sel};
 
@@ -168,8 +172,8 @@ module droop_logic_tb;
     check.flush(what);
   endtask
 
-  logic [7:0] counts[16];
-  logic [7:0] expected[16];
+  logic [15:0] counts[16];
+  logic [15:0] expected[16];
 
   task automatic read_counts();
     for (int address = 0; address < 16; address++) begin
@@ -180,7 +184,7 @@ module droop_logic_tb;
   endtask
 
   // Compare every counter with its expected value, one item each
-  task automatic check_counts(string what);
+  task automatic check_counts(string what, bit verbose = 1'b1);
     int wrong = 0;
     read_counts();
     for (int address = 0; address < 16; address++) begin
@@ -190,8 +194,8 @@ module droop_logic_tb;
                            expected[address]), 1'b0);
       if (counts[address] !== expected[address]) wrong++;
     end
-    if (wrong == 0) $display("  pass  %s (16 counters)", what);
-    else $display("  FAIL  %s (%0d of 16 counters wrong)", what, wrong);
+    if (wrong != 0) $display("  FAIL  %s (%0d of 16 counters wrong)", what, wrong);
+    else if (verbose) $display("  pass  %s (16 counters)", what);
   endtask
 
   // Cases
@@ -260,19 +264,19 @@ module droop_logic_tb;
     move_pad(0.60, 0.27 / 500.0);
     wait_clocks(40);
     check.flush("triangle gives 0 to 7 up, then 7 to 0 down");
-    foreach (expected[address]) expected[address] = 8'd1;
+    foreach (expected[address]) expected[address] = 16'd1;
     check_counts("every counter reads exactly 1 after the triangle");
   endtask
 
-  task automatic saturation();
+  task automatic pad_pulses();
     int         failures_before, strobes_before;
-    $display("case 6: counter saturation, 300 pad pulses across threshold 3");
+    $display("case 6: counts past 255, 300 pad pulses across threshold 3");
     set_test_mode(1'b0);
     droop(0.92, 0.0085, 0.0, 0.0085, "droop outside test mode");
-    foreach (expected[address]) expected[address] = 8'd1;
+    foreach (expected[address]) expected[address] = 16'd1;
     check_counts("counters hold outside test mode");
     set_test_mode(1'b1);
-    foreach (expected[address]) expected[address] = 8'd0;
+    foreach (expected[address]) expected[address] = 16'd0;
     check_counts("entering test mode clears the counters");
 
     failures_before = check.failures;
@@ -295,10 +299,10 @@ module droop_logic_tb;
              check.failures == failures_before ? "pass" : "FAIL",
              check.strobes - strobes_before);
 
-    foreach (expected[address]) expected[address] = address < 6 ? 8'd1 : 8'd0;
-    expected[6] = 8'd255;
-    expected[7] = 8'd255;
-    check_counts("level 3 counters stop at 255, the others are untouched");
+    foreach (expected[address]) expected[address] = address < 6 ? 16'd1 : 16'd0;
+    expected[6] = 16'd300;
+    expected[7] = 16'd300;
+    check_counts("level 3 counters read 300, the others are untouched");
     set_test_mode(1'b0);
   endtask
 
@@ -348,7 +352,7 @@ module droop_logic_tb;
     check.go_quiet();
     #0.5;
     check.item(strobe === 1'b0 && code === 3'd0 && direction === 1'b0 && overflow === 1'b0 &&
-               mux_sel === 1'b0 && count_data === 8'd0, "outputs at their reset values");
+               mux_sel === 1'b0 && count_data === 16'd0, "outputs at their reset values");
 
     // The rail recovers through every threshold inside the settling blank
     fork
@@ -424,6 +428,186 @@ module droop_logic_tb;
     check.flush("rail strobes after the pulses");
   endtask
 
+  // Rail counting
+  task automatic set_count(logic enable);
+    after_edge(1.9);
+    count_en = enable;
+    wait_clocks(4);
+  endtask
+
+  // Expect counts of droops through levels 7 to first_level, times droops each way
+  task automatic expect_droops(int first_level, int droops);
+    foreach (expected[address])
+      expected[address] = address / 2 >= first_level ? 16'(droops) : 16'd0;
+  endtask
+
+  task automatic rail_count();
+    $display("case 11: rail counting over two droops, read after count_en falls");
+    rail_volts = 1.26;
+    restart(1'b1);
+    set_count(1'b1);
+    droop(1.10, 0.0085, 20.0, 0.0085, "droop to 1.10 V while counting the rail");
+    droop(0.93, 0.0085, 20.0, 0.0085, "droop to 0.93 V while counting the rail");
+    check.item(mux_sel === 1'b0, "rail counting leaves mux_sel low");
+    set_count(1'b0);
+    foreach (expected[address]) expected[address] = address / 2 >= 4 ? 16'd2 : 16'd1;
+    check_counts("two droops read 2 at levels 4 to 7 and 1 at levels 0 to 3, each way");
+    droop(0.92, 0.0085, 0.0, 0.0085, "droop with count_en low");
+    check_counts("the counts hold once count_en is low");
+  endtask
+
+  task automatic toggle_in_hold();
+    $display("case 12: a line that toggles and returns while the rail holds near a trip");
+    rail_volts = 1.26;
+    restart(1'b1);
+    set_count(1'b1);
+    move_rail(1.215, 0.0085);
+    wait_clocks(40);
+    check.flush("rail held at 1.215 V, below threshold 7");
+    after_edge(0.6);
+    pulse_rail(1.19, 8.0);
+    wait_clocks(40);
+    check.flush("line 6 falls and returns within 8 ns");
+    move_rail(1.26, 0.0085);
+    wait_clocks(40);
+    check.flush("rail back to 1.26 V");
+    set_count(1'b0);
+    expect_droops(7, 1);
+    expected[12] = 16'd1;
+    expected[13] = 16'd1;
+    check_counts("the toggle adds one to each of line 6's counters");
+  endtask
+
+  // Drop test_en and count_en after a pad count, in the given order
+  // order 0 drops both at once, 1 drops test_en a clock first, 2 drops count_en a clock first.
+  task automatic drop_both(int order, real phase_ns);
+    check.go_quiet();
+    after_edge(phase_ns);
+    case (order)
+      0: begin
+        test_en = 1'b0;
+        count_en = 1'b0;
+      end
+      1: begin
+        test_en = 1'b0;
+        #(CLOCK_PERIOD) count_en = 1'b0;
+      end
+      default: begin
+        count_en = 1'b0;
+        #(CLOCK_PERIOD) test_en = 1'b0;
+      end
+    endcase
+    wait_clocks(20);
+    check.go_active();
+  endtask
+
+  task automatic count_drops();
+    string orders[3] = '{"together", "test_en a clock first", "count_en a clock first"};
+    int    failures_before;
+    $display("case 13: test_en and count_en dropped after a pad count, at eight clock phases");
+    rail_volts = 1.26;
+    pad_volts = 0.60;
+    restart(1'b1);
+    for (int order = 0; order < 3; order++) begin
+      failures_before = check.failures;
+      for (int phase = 0; phase < 8; phase++) begin
+        check.go_quiet();
+        after_edge(1.9);
+        test_en = 1'b1;
+        count_en = 1'b1;
+        wait_clocks(20);
+        check.go_active();
+        move_pad(0.735, 0.02);
+        #20;
+        move_pad(0.60, 0.02);
+        wait_clocks(40);
+        check.flush("pad pulse across thresholds 0 to 3", 1'b0);
+        drop_both(order, 0.25 + 0.5 * phase);
+        check.item(mux_sel === 1'b0, "mux_sel low after the drop", 1'b0);
+        foreach (expected[address]) expected[address] = address < 8 ? 16'd1 : 16'd0;
+        check_counts($sformatf("pad counts kept, %s at phase %.2f ns", orders[order], 0.25 + 0.5 * phase),
+                     1'b0);
+      end
+      $display("  %s  counts kept with both pins dropped %s, at eight phases",
+               check.failures == failures_before ? "pass" : "FAIL", orders[order]);
+    end
+  endtask
+
+  task automatic count_restart();
+    $display("case 14: count_en lowered for six clocks during a count");
+    rail_volts = 1.26;
+    restart(1'b1);
+    set_count(1'b1);
+    droop(1.10, 0.0085, 20.0, 0.0085, "droop before the toggle");
+    after_edge(1.9);
+    count_en = 1'b0;
+    wait_clocks(6);
+    count_en = 1'b1;
+    wait_clocks(4);
+    droop(1.10, 0.0085, 20.0, 0.0085, "droop after the toggle");
+    set_count(1'b0);
+    expect_droops(4, 1);
+    check_counts("count_en's second rise starts a new window, which holds only the droop after it");
+  endtask
+
+  task automatic count_interruptions();
+    $display("case 15: bias_ok drop and reset during a rail count");
+    rail_volts = 1.26;
+    restart(1'b1);
+    set_count(1'b1);
+    droop(1.10, 0.0085, 20.0, 0.0085, "droop before bias_ok drops");
+    check.go_quiet();
+    after_edge(0.4);
+    bias_ok = 1'b0;
+    wait_clocks(5);
+    move_rail(1.10, 0.0085);
+    move_rail(1.26, 0.0085);
+    #3.1 bias_ok = 1'b1;
+    wait_clocks(SETTLE_WAIT);
+    check.expect_none("no strobe while bias_ok is low or settling");
+    check.go_active();
+    droop(1.10, 0.0085, 20.0, 0.0085, "droop after bias_ok returns");
+    expect_droops(4, 2);
+    check_counts("a bias_ok drop pauses the count and keeps it");
+
+    // Reset with count_en still high
+    check.go_quiet();
+    #0.7 rst_n = 1'b0;
+    wait_clocks(4);
+    #1.3 rst_n = 1'b1;
+    wait_clocks(SETTLE_WAIT);
+    check.go_active();
+    expect_droops(8, 0);
+    check_counts("reset clears the counts");
+    droop(0.93, 0.0085, 20.0, 0.0085, "droop after the reset");
+    set_count(1'b0);
+    expect_droops(0, 1);
+    check_counts("counting resumes after the settle blank");
+  endtask
+
+  task automatic saturation();
+    $display("case 16: line 3 forced low and released 65,540 times while counting the rail");
+    rail_volts = 1.26;
+    restart(1'b1);
+    set_count(1'b1);
+    check.go_ignore();
+    // One clock low and one high, so each toggle gives two events and the queue never grows
+    for (int toggle = 0; toggle < 65540; toggle++) begin
+      forced_low[3] = 1'b1;
+      wait_clocks(1);
+      forced_low[3] = 1'b0;
+      wait_clocks(1);
+    end
+    wait_clocks(20);
+    check.discard();
+    check.go_active();
+    set_count(1'b0);
+    expect_droops(8, 0);
+    expected[6] = 16'hffff;
+    expected[7] = 16'hffff;
+    check_counts("level 3 counters stop at 65535, the others stay at 0");
+  endtask
+
   string table_path;
   int    table_file;
 
@@ -444,11 +628,17 @@ module droop_logic_tb;
     turn_back();
     short_pulses();
     triangle();
-    saturation();
+    pad_pulses();
     queue_overflow();
     reset_in_traffic();
     late_bias();
     test_pulses();
+    rail_count();
+    toggle_in_hold();
+    count_drops();
+    count_restart();
+    count_interruptions();
+    saturation();
     check.item(outputs_known, "no unknown output after the first reset");
     $display("droop_logic testbench: %0d clocks simulated, %0d crossings, %0d strobes",
              clocks, check.crossings, check.strobes);

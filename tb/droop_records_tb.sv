@@ -31,13 +31,14 @@ module droop_records_tb;
   logic [7:0] therm;
   logic       mux_sel, strobe, direction, overflow;
   logic [2:0] code;
-  logic [7:0] count_data;
+  logic [15:0] count_data;
 
   droop_logic dut (
     .clk        (clk),
     .rst_n      (rst_n),
     .therm      (therm),
     .test_en    (1'b0),
+    .count_en   (1'b0),
     .bias_ok    (bias_ok),
     .count_addr (4'd0),
     .mux_sel    (mux_sel),

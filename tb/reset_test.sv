@@ -10,19 +10,21 @@ module reset_test;
   logic       clk = 1'b0;
   logic       rst_n = 1'bx;
   logic       test_en = 1'bx;
+  logic       count_en = 1'bx;
   logic       bias_ok = 1'bx;
   logic [3:0] count_addr = 4'bx;
   logic [7:0] therm = 8'bx;
   logic       mux_sel, strobe, direction, overflow;
   logic [2:0] code;
-  logic [7:0] count_data;
-  logic [14:0] outputs;
+  logic [15:0] count_data;
+  logic [22:0] outputs;
 
   droop_logic dut (
     .clk        (clk),
     .rst_n      (rst_n),
     .therm      (therm),
     .test_en    (test_en),
+    .count_en   (count_en),
     .bias_ok    (bias_ok),
     .count_addr (count_addr),
     .mux_sel    (mux_sel),
@@ -44,15 +46,16 @@ module reset_test;
   // Count unknown output bits once a clock
   task automatic sample(int count);
     repeat (count) begin
-      for (int bit_index = 0; bit_index < 15; bit_index++)
+      for (int bit_index = 0; bit_index < 23; bit_index++)
         if ($isunknown(outputs[bit_index])) unknown_bits++;
-      sampled_bits += 15;
+      sampled_bits += 23;
       #(CLOCK_PERIOD);
     end
   endtask
 
   task automatic unknown_inputs();
     test_en    = 1'bx;
+    count_en   = 1'bx;
     bias_ok    = 1'bx;
     count_addr = 4'bx;
     therm      = 8'bx;
@@ -60,6 +63,7 @@ module reset_test;
 
   task automatic random_inputs();
     test_en    = 1'($random(seed));
+    count_en   = 1'($random(seed));
     bias_ok    = 1'($random(seed));
     count_addr = 4'($random(seed));
     therm      = 8'($random(seed));
@@ -87,6 +91,7 @@ module reset_test;
       therm = 8'($random(seed));
       count_addr = 4'($random(seed));
       if (($random(seed) & 63) == 0) test_en = ~test_en;
+      if (($random(seed) & 63) == 0) count_en = ~count_en;
     end
 
     $display("reset asserted mid-cycle, inputs unknown");

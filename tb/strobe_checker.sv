@@ -71,6 +71,7 @@ module strobe_checker (
   bit  graze_next[8];
   real last_volts;
   int  heading = 0;
+  real last_turn = -1.0e30;
   bit  started = 1'b0;
   real threshold[8];
   real band_low, band_high;
@@ -132,7 +133,10 @@ module strobe_checker (
     crossings++;
   endtask
 
-  // Excuse the crossings next to a turn within GRAZE_VOLTS of a trip
+  // Excuse the crossings next to a turn within GRAZE_VOLTS of a trip: the
+  // last crossing of that level if it came after the previous turn, and the
+  // next one if it comes before the next turn. An older crossing was followed
+  // by a turn far from this trip, so its strobe is owed whatever this turn does.
   task automatic check_turn(real turn_volts);
     int  index;
     real distance;
@@ -145,9 +149,10 @@ module strobe_checker (
         graze_next[level] = 1'b1;
         index = cross_level.size() - 1;
         while (index >= 0 && cross_level[index] != level) index--;
-        if (index >= 0) cross_graze[index] = 1'b1;
+        if (index >= 0 && cross_time[index] >= last_turn) cross_graze[index] = 1'b1;
       end
     end
+    last_turn = $realtime;
   endtask
 
   // Track the levels, falling ones from the top and rising ones from the bottom

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from measure import MeasureError
-from measure.counts import good_counts, read_counts, read_readout
+from measure.counts import count_errors, good_counts, read_counts, read_readout
 from measure.strobes import decode_strobes, droop_sequence, strobe_errors
 from measure.vcd import read_vcd
 
@@ -16,21 +16,21 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
-OUT_FIELDS = [("count_data", 8), ("overflow", 1), ("direction", 1), ("code", 3), ("strobe", 1), ("mux_sel", 1)]
-IN_FIELDS = [("count_addr", 4), ("therm", 8), ("bias_ok", 1), ("test_en", 1), ("rst_n", 1), ("clk", 1)]
+OUT_FIELDS = [("count_data", 16), ("overflow", 1), ("direction", 1), ("code", 3), ("strobe", 1), ("mux_sel", 1)]
+IN_FIELDS = [("count_en", 1), ("count_addr", 4), ("therm", 8), ("bias_ok", 1), ("test_en", 1), ("rst_n", 1), ("clk", 1)]
 FORMS = ["named", "packed", "bits"]
 
 
 def write_logic_vcd(path, changes, form):
-    """Dump of the logic ports as named signals, packed in[15:0] and out[14:0], or their bit nodes."""
+    """Dump of the logic ports as named signals, packed in[16:0] and out[22:0], or their bit nodes."""
     widths = dict(IN_FIELDS + OUT_FIELDS)
     state = {name: "0" * width for name, width in widths.items()}
     if form == "named":
         variables = list(widths.items())
     elif form == "packed":
-        variables = [("in", 16), ("out", 15)]
+        variables = [("in", 17), ("out", 23)]
     else:
-        variables = [(f"in{index}", 1) for index in range(16)] + [(f"out{index}", 1) for index in range(15)]
+        variables = [(f"in{index}", 1) for index in range(17)] + [(f"out{index}", 1) for index in range(23)]
     codes = [chr(33 + index) for index in range(len(variables))]
 
     def current():
@@ -40,7 +40,7 @@ def write_logic_vcd(path, changes, form):
             return [state[name] for name, _ in variables]
         if form == "packed":
             return [packed_in, packed_out]
-        return [packed_in[15 - index] for index in range(16)] + [packed_out[14 - index] for index in range(15)]
+        return [packed_in[16 - index] for index in range(17)] + [packed_out[22 - index] for index in range(23)]
 
     def dump(values, previous):
         lines = []
@@ -169,7 +169,7 @@ def test_unknown_at_a_sampled_edge_raises(tmp_path, form, signal, value):
 
 def test_unknown_between_edges_and_before_start(tmp_path):
     print("unknowns that no edge samples, and edges before the start time")
-    changes = strobe_changes([(7, 0), (6, 0)]) + [(FIRST_EDGE + 2 * PERIOD + 2e-10, {"count_data": "x" * 8})]
+    changes = strobe_changes([(7, 0), (6, 0)]) + [(FIRST_EDGE + 2 * PERIOD + 2e-10, {"count_data": "x" * 16})]
     assert decode(tmp_path, changes, "named") == [(7, 0), (6, 0)]
 
     early = strobe_changes([(7, 0), (6, 0)], gap=3) + [(0.0, {"code": "xxx"}), (FIRST_EDGE + 1e-10, {"code": 0})]
@@ -220,7 +220,7 @@ def write_readout(path, readout):
     return path
 
 
-COUNTS = [1, 1, 0, 1, 2, 1, 1, 1, 255, 1, 1, 1, 3, 1, 1, 1]
+COUNTS = [1, 1, 0, 1, 2, 1, 1, 1, 65535, 1, 1, 1, 300, 1, 1, 1]
 
 
 @pytest.mark.parametrize("form", FORMS)
@@ -244,7 +244,7 @@ def test_bad_readouts_raise(tmp_path, case, message):
     print(f"bad readout: {case}")
     counts = list(COUNTS)
     if case == "unknown data":
-        counts[6] = "0000x001"
+        counts[6] = "000000000000x001"
     changes, readout = readout_changes(counts)
     if case == "wrong address":
         readout[4] = (readout[3][0] + 1e-9, 4)
@@ -265,6 +265,9 @@ def test_bad_readouts_raise(tmp_path, case, message):
     ("time_ns,address\n10,zero\n", "not understood"),
     ("time_ns,address\n10,0,1\n", "not understood"),
     ("time_ns,address\ninf,0\n", "has time"),
+    ("time_ns,address,expected\n10,0\n", "not understood"),
+    ("time_ns,address,expected\n10,0,two\n", "not understood"),
+    ("time_ns,address,expected\n10,0,65536\n", "not 0 to 65535"),
 ])
 def test_bad_readout_schedules_raise(tmp_path, text, message):
     print(f"bad readout schedule, expecting: {message}")
@@ -312,6 +315,25 @@ def test_strobes_command_fails_without_figures(tmp_path, case):
     result = command("measure.strobes", arguments, environment)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_count_errors_against_expected_counts(tmp_path):
+    print("histogram readout: counters against their expected counts")
+    changes, readout = readout_changes(COUNTS)
+    vcd = read_vcd(write_logic_vcd(tmp_path / "logic.vcd", changes, "bits"))
+    expected = list(COUNTS)
+    expected[0], expected[8] = 2, 65534
+    path = tmp_path / "readout.csv"
+    path.write_text("time_ns,address,expected\n" +
+                    "".join(f"{time * 1e9:.3f},{address},{expected[address]}\n" for time, address in readout))
+    schedule = read_readout(path)
+    assert [row[2] for row in sorted(schedule, key=lambda row: row[1])] == expected
+    assert count_errors(read_counts(vcd, schedule), schedule) == 2
+
+    write_logic_vcd(tmp_path / "packed.vcd", changes, "packed")
+    result = command("measure.counts", ["--schedule", str(path), "--vcd", str(tmp_path / "packed.vcd")])
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["count_errors = 2"]
 
 
 def test_counts_command(tmp_path):

@@ -57,9 +57,9 @@ def test_packed_vectors_in_a_scope():
     assert vcd.scale == 1e-15
     assert vcd.signal("tb.out") is vcd.signal("out")
     output = vcd.signal("out")
-    assert output.width == 15
-    assert output.events[1] == (pytest.approx(1.1e-9), "000000000011110")
-    assert vcd.signal("in").events[1] == (pytest.approx(1e-9), "0000000000000001")
+    assert output.width == 23
+    assert output.events[1] == (pytest.approx(1.1e-9), "00000000000000000011110")
+    assert vcd.signal("in").events[1] == (pytest.approx(1e-9), "00000000000000001")
 
 
 @pytest.mark.parametrize("timescale, seconds", [("10 ps", 1e-11), ("1ns", 1e-9), ("100 us", 1e-4)])

@@ -3,8 +3,8 @@
 `timescale 1ps / 1ps
 
 module droop_logic_cosim (
-  input  wire [15:0] in,
-  output wire [14:0] out
+  input  wire [16:0] in,
+  output wire [22:0] out
 );
 
   // One vector each way, because Verilator's vlnggen reorders ports
@@ -15,12 +15,13 @@ module droop_logic_cosim (
     .bias_ok    (in[3]),
     .therm      (in[11:4]),
     .count_addr (in[15:12]),
+    .count_en   (in[16]),
     .mux_sel    (out[0]),
     .strobe     (out[1]),
     .code       (out[4:2]),
     .direction  (out[5]),
     .overflow   (out[6]),
-    .count_data (out[14:7])
+    .count_data (out[22:7])
   );
 
 endmodule
