@@ -435,6 +435,13 @@ module droop_logic_tb;
     wait_clocks(4);
   endtask
 
+  // Reset at 1.26 V, let the settle blank run out and open a rail count
+  task automatic start_rail_count();
+    rail_volts = 1.26;
+    restart(1'b1);
+    set_count(1'b1);
+  endtask
+
   // Expect counts of droops through levels 7 to first_level, times droops each way
   task automatic expect_droops(int first_level, int droops);
     foreach (expected[address])
@@ -443,9 +450,7 @@ module droop_logic_tb;
 
   task automatic rail_count();
     $display("case 11: rail counting over two droops, read after count_en falls");
-    rail_volts = 1.26;
-    restart(1'b1);
-    set_count(1'b1);
+    start_rail_count();
     droop(1.10, 0.0085, 20.0, 0.0085, "droop to 1.10 V while counting the rail");
     droop(0.93, 0.0085, 20.0, 0.0085, "droop to 0.93 V while counting the rail");
     check.item(mux_sel === 1'b0, "rail counting leaves mux_sel low");
@@ -458,9 +463,7 @@ module droop_logic_tb;
 
   task automatic toggle_in_hold();
     $display("case 12: a line that toggles and returns while the rail holds near a trip");
-    rail_volts = 1.26;
-    restart(1'b1);
-    set_count(1'b1);
+    start_rail_count();
     move_rail(1.215, 0.0085);
     wait_clocks(40);
     check.flush("rail held at 1.215 V, below threshold 7");
@@ -535,9 +538,7 @@ module droop_logic_tb;
 
   task automatic count_restart();
     $display("case 14: count_en lowered for six clocks during a count");
-    rail_volts = 1.26;
-    restart(1'b1);
-    set_count(1'b1);
+    start_rail_count();
     droop(1.10, 0.0085, 20.0, 0.0085, "droop before the toggle");
     after_edge(1.9);
     count_en = 1'b0;
@@ -552,9 +553,7 @@ module droop_logic_tb;
 
   task automatic count_interruptions();
     $display("case 15: bias_ok drop and reset during a rail count");
-    rail_volts = 1.26;
-    restart(1'b1);
-    set_count(1'b1);
+    start_rail_count();
     droop(1.10, 0.0085, 20.0, 0.0085, "droop before bias_ok drops");
     check.go_quiet();
     after_edge(0.4);
@@ -587,9 +586,7 @@ module droop_logic_tb;
 
   task automatic saturation();
     $display("case 16: line 3 forced low and released 65,540 times while counting the rail");
-    rail_volts = 1.26;
-    restart(1'b1);
-    set_count(1'b1);
+    start_rail_count();
     check.go_ignore();
     // One clock low and one high, so each toggle gives two events and the queue never grows
     for (int toggle = 0; toggle < 65540; toggle++) begin
