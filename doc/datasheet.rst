@@ -7,7 +7,8 @@ The eight thermometer lines THERM0 to THERM7 follow the rail's crossings, with t
 under `Line latency on a ramp`_, and are meant for your time-to-digital converter (TDC), which stamps
 them directly. Beside them, the
 synchronous logic turns the lines into one strobe per crossing with a 3-bit level code and a direction
-bit, on your 250 MHz clock, and in test mode it counts crossings per level.
+bit, on your 250 MHz clock. It also counts crossings per level and direction: on the rail, for a
+droop histogram over a window as long as you like, or on the pad in test mode.
 
 The main figure is the spread of the comparators' delay over overdrive (dispersion), because every
 picosecond of it is timing error in your droop records.
@@ -17,7 +18,7 @@ picosecond of it is timing error in your droop records.
    RAIL --10 ohm--> divider --> input_mux --CMP_IN--+--> comparator 0 --THERM0--+--> your TDC
                         PAD --> ^                   +--> comparator 1 --THERM1--+
                     MUX_SEL ----+                   :         ...               +--> droop_logic --> STROBE, CODE, DIR, OVERFLOW
-   REFT, REFB --> ladder --> TAP0..TAP7, one to each comparator                 |    TEST_EN, CLK, RST_N, COUNT_ADDR --> COUNT_DATA
+   REFT, REFB --> ladder --> TAP0..TAP7, one to each comparator                 |    TEST_EN, COUNT_EN, CLK, RST_N, COUNT_ADDR --> COUNT_DATA
    IBIAS 20 uA --> bias_mirror --> NBIAS, BIAS_OK ------------------------------+
 
 How it works
@@ -78,6 +79,9 @@ Pins
    * - test_en
      - input
      - test mode request, synchronised
+   * - count_en
+     - input
+     - rail counting request, synchronised; test_en takes precedence
    * - count_addr[3:0]
      - input
      - counter to read, {code, direction}
@@ -93,9 +97,9 @@ Pins
    * - overflow
      - output
      - sticky until reset: the event queue lost an event
-   * - count_data[7:0]
+   * - count_data[15:0]
      - output
-     - saturating count of the counter that count_addr selects
+     - count of the counter that count_addr selects, saturating at 65535
 
 Operating conditions
 --------------------
@@ -156,7 +160,10 @@ Electrical characteristics
 --------------------------
 
 The figures come from ``.ci/run`` on a clean clone of commit 38e640e, run on 25 December 2026 at the
-four corners below, unless a row names another run. Min, typical and max are over the corners, and
+four corners below, unless a row names another run. The logic's rows, the rail counting row and the
+worst line times of the model at tt and on ramps at ff_cold come from ``.ci/run`` on a clean clone of
+commit 2504192, run on 26 December 2026, in which every other figure that a row judges was the same as
+in the run of 38e640e. Min, typical and max are over the corners, and
 typical is tt. The source column says what was simulated: "extracted" is the front end's netlists as
 extracted from the drawn array, ladder, divider and mux (wiring capacitance), with the wires between
 the blocks as estimated loads, "schematic" is a bench that holds its block as a schematic, "model" is
@@ -300,6 +307,13 @@ the real-number model, and "RTL" and "routed" are the logic.
      -
      - extracted
      - 16
+   * - Rail counting over droops to 1.10 V and to 0.93 V: counters off their crossings
+     - 0
+     - 0
+     - 0
+     -
+     - extracted
+     - 0 (project row)
    * - Strobes while IBIAS ramps up and during 2 ns test_en pulses
      - 0
      - 0
@@ -323,13 +337,13 @@ the real-number model, and "RTL" and "routed" are the logic.
      - 30 at tt
    * - Model against transistors, worst line time at the 30 points
      - 26.5
-     - 31.1
+     - 31.0
      - 42.0
      - ps
      - model
      - 30 (project row, missed at tt, ss_hot, ff_cold)
    * - Model against transistors, worst line time on rail ramps of 2 to 100 mV/ns
-     - 65.2
+     - 72.6
      - 111.5
      - 117.7
      - ps
@@ -342,7 +356,7 @@ the real-number model, and "RTL" and "routed" are the logic.
      -
      - model, RTL
      - 0
-   * - Logic bench failures, 1128 strobes and counts checked
+   * - Logic bench failures, 1950 strobes and counts checked
      -
      - 0
      -
@@ -351,14 +365,14 @@ the real-number model, and "RTL" and "routed" are the logic.
      - 0
    * - Logic setup slack at 250 MHz, slow and fast, 5 % derate
      -
-     - 0.271
+     - 0.425
      -
      - ns
      - routed
      - 0
    * - Logic hold slack, slow and fast, 5 % derate
      -
-     - 0.106
+     - 0.111
      -
      - ns
      - routed
@@ -371,8 +385,8 @@ the real-number model, and "RTL" and "routed" are the logic.
      - layout
      - 12,000
 
-The logic's standard cells take 48,709 um² at 51 % utilisation after the routed flow, with no route
-violation.
+The logic's standard cells take 63,172 um² at 50 % utilisation after the routed flow, on a die
+391.54 um square, with no route violation.
 
 Comparator delay
 ----------------
@@ -399,6 +413,13 @@ voltages. It leaves out the divider's own ratio error and the mux, which the ``t
 includes (threshold_error in the table above).
 
 .. include:: datasheet_thresholds.rst
+
+The ladder's current (106 uA at tt) flows in your REFT and REFB sources, and TAP0 and TAP7 are REFB
+and REFT themselves, so a source's resistance moves the thresholds. Each ohm at REFT lowers level k
+by about 1.5 I k/7 at the rail and each ohm at REFB raises it by 1.5 I (7 - k)/7, I being the ladder
+current: 158 uV per ohm at the far end level at tt (``thresholds`` bench at tt with 5 and 20 ohm feeds,
+recorded in ``doc/blocks/passives.rst``). The table above and every bench use 5 ohm feeds, which
+already compress the span by 0.79 mV at each end. A 20 ohm source would compress it by 3.2 mV.
 
 Line latency on a ramp
 ----------------------
@@ -467,21 +488,67 @@ seen gives a pair of strobes, the crossing and its return.
 For eight clocks after mux_sel changes the logic is blank as well, because the input mux disturbs the
 lines while it switches.
 
-Test mode and counter readback
-------------------------------
+Droop histogram
+---------------
+
+The sixteen counters, one for each level and direction, count strobes over a window that you open
+and close. With test_en low, raise count_en to count the rail's crossings. The logic synchronises
+count_en through two flip-flops, clears all sixteen counters at the first clock that counts, and from
+then on every strobe adds one to the counter of its {code, direction}, one clock after the strobe.
+Lower count_en to close the window. The counts then hold until the next window opens, so you can read
+them at leisure (see `Counter readback`_). Each counter has 16 bits and stops at 65535. Rail counting
+moves no mux and blanks nothing, and strobe, code and direction still report every crossing.
+
+Over a window of seconds of a real workload, the counts tell you how often the rail crossed each
+threshold going down and going up, with no TDC record to store. A line's crossings alternate in
+direction, so a level's two counts differ by at most one; they are equal when the rail is on the same
+side of that threshold at both ends of the window.
+
+To take a histogram:
+
+1. With test_en low, raise count_en and hold it high for the window.
+2. Lower count_en. The window closes at the clock on which the synchronised count_en falls, one to
+   two clocks later. A crossing counts if its strobe comes before then.
+3. Read the sixteen counters as below.
+
+How a window behaves:
+
+* A new rise of count_en opens a new window and clears the counts. count_en must stay low for at least
+  one whole clock for the logic to see the fall.
+* A bias_ok drop during a window pauses the count, because the logic is blank, and keeps the counts.
+  Counting resumes after the 256-clock settle.
+* Reset clears the counters.
+* A line that toggles and returns, for example from noise while the rail rests near a threshold, adds
+  one to each of its level's two counters.
+* test_en takes precedence over count_en: while it is high the counters count the pad (see below). A
+  change between rail and pad counting clears the counters at the first clock that counts in the new
+  source, which comes after the mux's eight-clock blank. So if you drop test_en and count_en together
+  at the end of a pad count, the counts are kept, whichever of the two synchronisers resolves first.
+
+The ``histogram`` bench raises count_en once the logic has settled, drops the rail from 1.26 V to
+1.10 V and back, then to 0.93 V and back, at 8.5 mV/ns, lowers count_en and reads every counter. Levels
+4 to 7 must read 2 and levels 0 to 3 must read 1, each way. In ``.ci/run`` on a clean clone of commit
+2504192 every counter read so at all four corners, on the whole extracted front end with the logic in
+co-simulation.
+
+Test mode
+---------
 
 Raise test_en to enter test mode. The logic synchronises it and drives mux_sel high from its own
-register, so the comparators see PAD in place of the divided rail, and it clears all sixteen
-counters on entry. In test mode every strobe increments the counter of its {code, direction}. The
-counters saturate at 255.
-
-To read a counter, put {code, direction} on count_addr (count_addr[0] is the direction, 1 for a rising
-crossing) and hold it for at least one clock. count_data shows the counter on the next rising edge.
-count_addr is not synchronised, so it must not change in the clock before you read. Leaving test mode
-keeps the counts until the next entry.
+register, so the comparators see PAD in place of the divided rail. It clears all sixteen counters at
+the first clock that counts in test mode, which comes after the mux's eight-clock blank, and from then
+on every strobe adds one to the counter of its {code, direction}. Leaving test mode keeps the counts
+until the next window opens, in test mode or on the rail.
 
 A triangle of 0.60 to 0.87 V on PAD crosses every pad threshold once each way, so each of the sixteen
 counters reads one.
+
+Counter readback
+----------------
+
+To read a counter, put {code, direction} on count_addr (count_addr[0] is the direction, 1 for a rising
+crossing) and hold it for at least one clock. count_data[15:0] shows the counter on the next rising
+edge. count_addr is not synchronised, so it must not change in the clock before you read.
 
 Offset
 ------

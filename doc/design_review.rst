@@ -523,3 +523,159 @@ Faults
 Power-up and latency
   The datasheet asks for rst_n held low until VDDA is in range, because BIAS_OK watches IBIAS only,
   and says that its latency plot and the model leave out the divider and mux lag.
+
+Fourth round
+------------
+
+The fourth round ran the state model and its records against held-out droops and read the plan for
+rail counting, threshold calibration and the front-end macro (R28 to R32 and R38), and a reviewer
+with no part in the plan then worked cases by hand on the plan's new parts (R33 to R37). The state
+column gives the result of the named run; where the fix belongs to a later issue of the project, the
+column names that issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 20 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R28
+     - The records' timing is set by the thresholds' error and offset, up to 2.7 ns on a 2 mV/ns ramp,
+       not by the dispersion.
+     - high
+     - Rail counting, so that the die can measure its own trips through the counters; threshold
+       calibration through them; the datasheet tells the reader of a record to use the die's trips.
+     - ``histogram`` bench at every corner (row ``count_errors``); calibration bench and reading guide
+       in the threshold calibration issue.
+     - Rail counting met (see R28 below); calibration open, in the threshold calibration issue.
+   * - R29
+     - The records' checker excused a crossing as a graze whenever the rail later turned near that
+       level's trip, however long before the turn the crossing was.
+     - medium
+     - A graze excuses only the last crossing of its level since the previous turn, and the next one
+       before the next turn.
+     - ``tests/test_strobe_checker.py`` (a strobe missing 200 ns before a graze of its level, which the
+       old rule excused); rows ``records`` and ``records_strobes``.
+     - Met. See R29 below.
+   * - R30
+     - Three scripts fell back to a fixed kit path when ``PDK_ROOT`` was unset.
+     - low
+     - ``mk/layout.mk``, ``crossings/run.py`` and ``model/characterise.py`` stop with a message that
+       names ``PDK_ROOT``.
+     - Each run once with ``PDK_ROOT`` unset.
+     - Met. See R30 below.
+   * - R31
+     - The ladder's current in the reference feeds moves the end thresholds, and nothing said by how
+       much per ohm.
+     - medium
+     - The ladder's note and the datasheet give each level's shift per ohm at REFT and at REFB.
+     - ``thresholds`` bench at tt with 5 and 20 ohm feeds.
+     - Recorded. See R31 below.
+   * - R32
+     - The model fires on a graze of a fraction of a millivolt that the transistors ignore.
+     - medium
+     - Graze cases in the model bench, scored on both.
+     - ``graze_disagreements``
+     - Open, in the threshold calibration issue.
+   * - R33
+     - A calibration by bisection on separate operating points costs too much CI time.
+     - high
+     - Trips from ``.dc`` sweeps; one run timed before the sample count is chosen.
+     - Calibration bench's run time.
+     - Open, in the threshold calibration issue.
+   * - R34
+     - The reference and rail wires of the macro could add ohms that move the thresholds by millivolts.
+     - high
+     - Each of those wires at most 1 ohm, printed by the macro script.
+     - Macro configuration's threshold row.
+     - Open, in the front-end macro issue.
+   * - R35
+     - A trip search that decides on "the counter grew" is biased by noise toggling the line.
+     - medium
+     - Decide on the line's final state: a toggle that returns adds one to each of the level's two
+       counters.
+     - Logic bench case 12; calibration bench ``noise_mv``.
+     - Logic case met; ``noise_mv`` open, in the threshold calibration issue.
+   * - R36
+     - 16-bit counters updated through the read mux would leave the setup slack near -0.1 ns.
+     - medium
+     - The counters update one clock after the strobe, each in place from a one-hot enable decoded from
+       the registered strobe, code and direction.
+     - Flow ``setup_slack_ns`` at slow and fast.
+     - Met. See R36 below.
+   * - R37
+     - Dropping test_en and count_en together kept or lost the pad counts by clock phase.
+     - medium
+     - The clear comes at the first clock that counts in the new source, which is never a clock of the
+       mux's blank.
+     - Logic bench case 13: both pins dropped together and either one a clock first, at eight clock
+       phases each.
+     - Met. See R37 below.
+   * - R38
+     - The README gave a figure from the run of an earlier commit, which a later run did not repeat.
+     - low
+     - The README's figures come from one run of the code that lands; a commit that changes a figure
+       says so.
+     - README against the final CI runs' values.
+     - Met. See R38 below.
+
+Fourth round results
+~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``.ci/run`` on a clean clone of commit 2504192 (signoff 1.6c), run on
+26 December 2026 at the four corners, unless another run is named.
+
+R28
+  The logic counts the rail's crossings while count_en is high (datasheet, Droop histogram). The
+  ``histogram`` bench raises count_en on the whole extracted front end with the logic in
+  co-simulation, drops the rail to 1.10 V and back and then to 0.93 V and back, and reads every
+  counter: no counter is off its crossings at any corner (row ``count_errors``, met). The calibration that uses these counters, and the datasheet's guide to reading
+  a record against the die's trips, belong to the threshold calibration issue.
+
+R29
+  The checker now excuses, at a turn within 0.1 mV of a trip, only the last crossing of that level
+  since the previous turn, and the next one before the next turn. ``tests/test_strobe_checker.py``
+  runs the case of the finding, a fall through level 3 without its strobe and a turn 0.05 mV short of
+  trip 3 200 ns later: the old rule counted no failure and the new one counts the missing strobe. In
+  the long records at tt (committed tt table, seeds 20261225 and 20261226 with 5,000 strobes each, run
+  in Icarus outside signoff), the crossings that a graze excused fell from 58 to 35. The other 23 are
+  now owed a strobe; every one of them had its strobe, so ``records_failures`` stayed 0 and
+  ``records_strobes`` (10,022, every strobe checked either way) did not change.
+
+R30
+  With ``PDK_ROOT`` unset, ``make layout-divider`` stops with "layout: PDK_ROOT is not set",
+  ``crossings/run.py`` with "error: PDK_ROOT is not set; point it at the folder that holds
+  ihp-sg13g2", and ``model/characterise.py`` with "model: PDK_ROOT is not set; point it at the folder
+  that holds ihp-sg13g2", each with a non-zero exit (one run each, 26 December 2026).
+
+R31
+  The ``thresholds`` bench at tt with 5 and 20 ohm feeds gives each level's shift per ohm: at REFT 0
+  to -158 uV per ohm from level 0 to level 7, and at REFB +158 to 0 uV per ohm, rail terms. The table
+  is in ``doc/blocks/passives.rst`` and the rule in the datasheet's threshold section.
+
+R35
+  Logic bench case 12: the rail rests at 1.215 V and pulses to 1.19 V for 8 ns, so line 6 falls and
+  returns; counters {6, down} and {6, up} each read one more, and no other counter moves.
+
+R36
+  The counters update one clock after the strobe from a one-hot enable. The routed logic has 0.425 ns
+  of setup slack and 0.111 ns of hold slack over the slow and fast corners with the 5 % derate, and no
+  route violation (flow bench of the same run, and one run of ``flow/run.sh`` alone on the same
+  sources, which gave the same figures). The worst setup path no longer touches a counter
+  (``doc/blocks/logic_flow.rst``).
+
+R37
+  Logic bench case 13: after a pad count with count_en high, both pins dropped at once, test_en a
+  clock first and count_en a clock first, each at eight clock phases, keep the pad counts in all 24
+  cases. A rule that clears at the first clock of any new source, tried on a copy of the RTL, fails
+  the cases where test_en falls a clock first, at every phase, because that clock counts the rail.
+
+R38
+  The README's and the datasheet's figures come from the CI run named above. The commits after it in
+  the same landing change the logic bench's source, with its log unchanged, and the documents. Two of
+  the model's figures differ from the run of 38e640e on 25 December on the same model sources
+  (README); the README says so.

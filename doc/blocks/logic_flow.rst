@@ -27,6 +27,8 @@ The flow's DRC and LVS targets are not run. Note that its ``make lvs`` fails as 
      - worst setup slack at one corner
    * - hold_slack_ns_slow, hold_slack_ns_fast
      - worst hold slack at one corner
+   * - cell_area_um2, utilisation_pct
+     - standard-cell area of the finished design and its share of the core, from the flow's final report
 
 Timing and route checks
 -----------------------
@@ -103,14 +105,14 @@ The 5 % derate is set in the constraint file as well, so the flow repairs agains
    * - count_addr
      - input delay 0.2 to 1.6 ns, setup multicycle of 2 clocks
      - quasi-static, held for a clock before count_data is read
-   * - therm, test_en, bias_ok, rst_n
+   * - therm, test_en, count_en, bias_ok, rst_n
      - max delay 2.0 ns without clock latency, no hold check
      - asynchronous, each enters a two-flop synchroniser (rst_n only for its release)
 
 Results
 -------
 
-The figures below come from one run of ``make -f mk/flow.mk flow`` (the ``flow`` target) at commit c276c12 with these flow files in the working tree, ``NUM_CORES`` at 2 and ``SIGNOFF_DIR`` unset. The same files, run as the command bench ``flow`` under ``signoff sim``, gave the same figures.
+The figures below come from one run of ``bash flow/run.sh`` with ``SIGNOFF_DIR`` set to a folder of its own and ``NUM_CORES`` at 2, on the sources of commit 2504192 (the logic with its sixteen 16-bit counters), on 26 December 2026. The flow bench of ``.ci/run`` on a clean clone of 2504192 printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -119,25 +121,33 @@ The figures below come from one run of ``make -f mk/flow.mk flow`` (the ``flow``
      - Value
      - Limit
    * - setup_slack_ns_slow
-     - 0.271 ns
+     - 0.425 ns
      -
    * - setup_slack_ns_fast
-     - 1.852 ns
+     - 1.840 ns
      -
    * - hold_slack_ns_slow
-     - 0.219 ns
+     - 0.265 ns
      -
    * - hold_slack_ns_fast
-     - 0.106 ns
+     - 0.111 ns
      -
    * - setup_slack_ns
-     - 0.271 ns
+     - 0.425 ns
      - at least 0
    * - hold_slack_ns
-     - 0.106 ns
+     - 0.111 ns
      - at least 0
    * - route_violations
      - 0
      - at most 0
+   * - cell_area_um2
+     - 63,172 um²
+     -
+   * - utilisation_pct
+     - 50 %
+     -
 
-The worst setup path runs from the direction register through the counter's read, increment and write back into a counter register. The design has 1,966 cells, 471 of them flip-flops, with 48,709 um² of cells at 51 % of the 94,646 um² core, and the die is 344.69 um square. The whole run took 3 min 38 s of wall time, of which detailed routing took 121 s and global routing 28 s.
+The worst setup path now runs from the settle counter through the blank decision into the write enables of the event queue's entries, at the slow corner. The counters are off it: each increments in place from its own bit of a one-hot enable decoded from the registered strobe, code and direction, and none of their paths is among the worst. With the 8-bit counters updated through the read mux, the worst path ran through that mux and the increment at 0.271 ns (the run of commit c276c12 that this note gave before). The worst recovery path, from the reset release to a counter flip-flop through six buffers, has 0.996 ns.
+
+The design has 2,746 cells after synthesis, 612 of them flip-flops, with 63,172 um² of cells at 50 % of the 125,204 um² core, and the die is 391.54 um square (48,709 um² and 344.69 um with the 8-bit counters). The stock flow took 774 s of wall time on 2 cores, of which detailed routing took 545 s and global routing 82 s. The detailed router's first three passes left 811, 252 and 183 violations, and nine more passes worked on the last one before the route came out clean; the 8-bit design took 121 s of detailed routing.

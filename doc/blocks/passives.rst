@@ -273,6 +273,71 @@ The ``ladder_kick`` figures come from the 1.55 pF on each inner tap. A kick of 6
 
 In the whole front end, the project's row ``tap_kick`` (the ``dispersion`` bench's TAP3 integral over 2 ns, with every comparator switching) reads 4.59 to 6.77 mV ns on the extracted ladder and array (``.ci/run`` on a clean clone of commit 38e640e), against 0.3 mV ns. It read 4.60 to 6.80 mV ns with the ladder as its netlist, so the drawn decoupling behaves as its netlist does. The row stays out of reach with its three recorded attempts (``doc/attempts/tap_kick_*.rst``), because the charge comes from the input pairs and not from the ladder.
 
+Reference feeds
+---------------
+
+The ladder's current, 106 uA at tt, flows in the REFT and REFB feeds, and tap0 and tap7 are REFB and REFT themselves, so every ohm in a feed moves the thresholds. The ``thresholds`` bench was run at tt with both feeds at 5 ohm, with REFT's feed at 20 ohm, and with REFB's at 20 ohm (its parameters ``reft_ohm`` and ``refb_ohm``: ``signoff sim signoff/droop_monitor.toml thresholds --corner tt --at reft_ohm=5,20`` and ``--at refb_ohm=20``, on the sources of commit 2504192, 26 December 2026). The table gives each level's threshold error in rail terms and its shift per ohm of feed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Error, 5 and 5 ohm (mV)
+     - REFT 20 ohm (mV)
+     - REFB 20 ohm (mV)
+     - Shift per ohm at REFT (uV)
+     - Shift per ohm at REFB (uV)
+   * - 0
+     - -0.58
+     - -0.59
+     - 1.79
+     - 0
+     - 158
+   * - 1
+     - -0.81
+     - -1.15
+     - 1.22
+     - -23
+     - 135
+   * - 2
+     - -1.04
+     - -1.72
+     - 0.65
+     - -45
+     - 113
+   * - 3
+     - -1.27
+     - -2.29
+     - 0.09
+     - -68
+     - 90
+   * - 4
+     - -1.50
+     - -2.85
+     - -0.48
+     - -90
+     - 68
+   * - 5
+     - -1.73
+     - -3.42
+     - -1.05
+     - -113
+     - 45
+   * - 6
+     - -1.96
+     - -3.99
+     - -1.62
+     - -135
+     - 23
+   * - 7
+     - -2.20
+     - -4.56
+     - -2.19
+     - -158
+     - 0
+
+The shifts follow the ladder: an ohm at REFT lowers level k by 1.5 I k/7 at the rail, and an ohm at REFB raises it by 1.5 I (7 - k)/7, where I is the ladder current and 1.5 undoes the divider. At tt that is 158 uV per ohm at the far end level. The benches' 5 ohm feeds therefore compress the span by 0.79 mV at each end, and a 20 ohm source would compress it by 3.2 mV. Levels in the middle move by both feeds, in opposite directions, so equal feeds shift level 3 and level 4 by only 22 uV per ohm.
+
 Offset on the drawn front end
 -----------------------------
 
