@@ -20,7 +20,6 @@ DOC = ROOT / "doc" / "crossings.rst"
 TABLE_START = ".. crossings table start"
 TABLE_END = ".. crossings table end"
 
-
 BENCHES = ["dispersion", "droop", "trip", "headroom", "ladder_kick", "mux_ron", "divider_current"]
 
 # Accepted points allowed in any one analysis, about twenty times what the dispersion and
@@ -123,9 +122,10 @@ def kit():
 
 
 def header(crossing, options, steps):
-    models = kit() / "libs.tech" / "ngspice" / "models"
-    osdi = kit() / "libs.tech" / "ngspice" / "osdi"
-    stdcell = kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    pdk = kit()
+    models = pdk / "libs.tech" / "ngspice" / "models"
+    osdi = pdk / "libs.tech" / "ngspice" / "osdi"
+    stdcell = pdk / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     lines = [
         f"* crossing {crossing.name}: {crossing.describe()}",
         ".control",
